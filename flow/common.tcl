@@ -79,7 +79,92 @@ proc xschem_netlist {sch} {
 # subcircuits (X.. sg13_hv_nmos/pmos, X.. rppd) become M/R element lines with
 # the same nodes and parameters; calls of our own subcircuits stay X lines.
 # Instance names lose xschem's vector brackets (XR1[3] -> R1_3).
+#
+# The kit's isolated-well device (X.. isolbox, pins p-well, n-well, substrate)
+# becomes a D element line (the kit LVS reader takes 'D.. S I Bn isolbox l= w=',
+# as the kit's own xschem LVS netlist writes it), its I pin on a net of its own
+# (NBL_<inst>): the kit deck extracts I as the nBuLay, which it connects to
+# nothing (measured: the layout's I net holds that one terminal; the n-well
+# ring's net is not it). LVS then checks the well's p-well and substrate nets
+# and its size (area and perimeter); the ring's net is the extraction's.
+#
+# Then the top subcircuit (the first one) is flattened: every call of a
+# subcircuit defined in the file is replaced by its elements, instance and net
+# names joined by '_' (XC1 -> XM1 -> net n1: C1_M1_n1; XIB[9] -> m: IB9_m).
+# KLayout flattens them anyway (the layout has no such cells), but with names
+# of its own; here the layout can carry the same names on its nets: parallel
+# identical units (ten nbs units between IBIAS and VSS) are otherwise told
+# apart only by guessing (MatchWithWarning), and a name on one net of each
+# unit settles it.
 proc sim_to_cdl {text} {
+    return [cdl_flatten [sim_to_cdl_lines $text]]
+}
+
+proc cdl_flatten {text} {
+    # subcircuits: name -> {pins lines}; the top is the first
+    set subs [dict create]; set order {}; set head {}; set cur {}
+    foreach l [split $text \n] {
+        set t [regexp -all -inline {\S+} $l]
+        if {[string tolower [lindex $t 0]] eq ".subckt"} {
+            set cur [string tolower [lindex $t 1]]
+            lappend order $cur
+            dict set subs $cur [list [lindex $t 1] [lrange $t 2 end] {}]
+            continue
+        }
+        if {[string tolower [lindex $t 0]] eq ".ends"} { set cur {}; continue }
+        if {$cur eq {}} { append head $l \n; continue }
+        if {![llength $t] || [string index [lindex $t 0] 0] eq "*"} continue
+        set s [dict get $subs $cur]
+        lset s 2 [concat [lindex $s 2] [list $l]]
+        dict set subs $cur $s
+    }
+    if {![llength $order]} { return $text }
+    set top [lindex $order 0]
+    lassign [dict get $subs $top] tname tpins
+    set out "$head.subckt $tname [join $tpins]\n"
+    foreach l [cdl_expand $subs $top {} [dict create]] { append out $l \n }
+    append out ".ends $tname\n"
+    return $out
+}
+
+# Lines of subcircuit 'sub' with its nets renamed: 'map' maps its pins to the
+# caller's nets, other nets get the prefix; calls of known subcircuits expand.
+proc cdl_expand {subs sub prefix map} {
+    set out {}
+    lassign [dict get $subs $sub] sname pins lines
+    proc _net {n prefix map} {
+        if {[dict exists $map [string tolower $n]]} { return [dict get $map [string tolower $n]] }
+        if {$prefix eq {} || $n eq "0"} { return $n }
+        return ${prefix}_$n
+    }
+    foreach l $lines {
+        set w [regexp -all -inline {\S+} $l]
+        set name [lindex $w 0]
+        set k [string toupper [string index $name 0]]
+        # the call's model/subcircuit: first word after the nodes (no '=')
+        set pi [lsearch -regexp [lrange $w 1 end] {=}]
+        set words [expr {$pi < 0 ? [lrange $w 1 end] : [lrange $w 1 $pi]}]
+        set params [expr {$pi < 0 ? {} : [lrange $w [expr {$pi + 1}] end]}]
+        set model [lindex $words end]
+        set nodes [lrange $words 0 end-1]
+        set iname [string map {[ {} ] {}} [string range $name 1 end]]
+        if {$k eq "X" && [dict exists $subs [string tolower $model]]} {
+            set sp [lindex [dict get $subs [string tolower $model]] 1]
+            set m [dict create]
+            foreach a $sp b $nodes { dict set m [string tolower $a] [_net $b $prefix $map] }
+            set np [expr {$prefix eq {} ? $iname : "${prefix}_$iname"}]
+            lappend out {*}[cdl_expand $subs [string tolower $model] $np $m]
+            continue
+        }
+        set nn {}
+        foreach n $nodes { lappend nn [_net $n $prefix $map] }
+        set nm [expr {$prefix eq {} ? $name : "$k${prefix}_$iname"}]
+        lappend out [join [concat $nm $nn $model $params]]
+    }
+    return $out
+}
+
+proc sim_to_cdl_lines {text} {
     set lines {}
     foreach l [split [string map [list "\n+" " "] $text] \n] { lappend lines $l }
     set out "* element-line (LVS) form of an xschem simulation netlist\n"
@@ -87,7 +172,14 @@ proc sim_to_cdl {text} {
         if {[regexp -nocase {^X(\S+)\s+(.*)$} $l -> inst rest]} {
             set w [regexp -all -inline {\S+} $rest]
             set mi [lsearch -regexp $w {^(sg13_hv_nmos|sg13_hv_pmos|sg13_lv_nmos|sg13_lv_pmos|rppd)$}]
-            if {$mi >= 0} {
+            if {[lsearch -exact $w isolbox] == 3} {
+                # the I terminal on a net of its own: the kit deck connects the
+                # device's I terminal to nBuLay only, and nBuLay to nothing else
+                # (diode_connections.lvs; no connect of nbulay_drw to nwell_drw),
+                # so in the layout it is always a net of its own
+                set inst [string map {[ _ ] {}} $inst]
+                set l "D$inst [lindex $w 0] NBL_$inst [lrange $w 2 end]"
+            } elseif {$mi >= 0} {
                 set inst [string map {[ _ ] {}} $inst]
                 set k [expr {[string match *rppd [lindex $w $mi]] ? "R" : "M"}]
                 set inst [regsub {^[MR]} $inst {}]

@@ -139,7 +139,8 @@ proc cmd_draw {u} {
     }
     # Magic's GDS gets the rppd implant layers it lacks (KIT-NOTES hazard 1)
     file rename -force $out/$cell.gds $out/$cell.magic.gds
-    python $::flowdir/gds_fix.py $out/$cell.magic.gds $out/$cell.gds
+    set isol [expr {[file exists $out/$cell.isolbox] && [file size $out/$cell.isolbox] ? [list $out/$cell.isolbox] : {}}]
+    python $::flowdir/gds_fix.py $out/$cell.magic.gds $out/$cell.gds {*}$isol
     # a cell with an xschem schematic is checked against that schematic
     set sch [schematic_of $cell]
     if {$sch ne {} && [dict get $info kind] eq "good"} {
@@ -187,6 +188,13 @@ proc cmd_pex {u} {
         die "pex of $u: $n"
     }
     if {$n} { puts "pex: $u: $n rppd body node(s) merged into their heads" }
+    # isolated p-wells: Magic extracts no junction of a well; the kit's isolbox
+    # model (cornerDIO.lib) with the drawn areas goes into the well's cell
+    set isol [file join [unit_dir $u] layout $cell.isolbox]
+    if {[file exists $isol]} {
+        set k [pex_isolbox $out/$cell.spice $isol]
+        if {$k} { puts "pex: $u: $k isolated well(s) modelled by isolbox" }
+    }
     # a block's extracted netlist is also published where its users look for
     # it: build/<block>/pex/<block>.spice (same subcircuit name and pins)
     if {[dict get $info kind] eq "good" && [file exists [file join $::top blocks $cell layout.tcl]]} {
@@ -194,6 +202,37 @@ proc cmd_pex {u} {
         file mkdir $pub
         file copy -force $out/$cell.spice $pub/$cell.spice
     }
+}
+
+# Add one isolbox call per isolated well (CELL.isolbox lines: cell, outer and
+# inner boxes, p-well net s, n-well/nBuLay net i of that cell) to the
+# subcircuit of the well's cell: p-well area and perimeter from the n-well
+# ring's hole, nBuLay/n-well area and perimeter from its outer box; the
+# substrate is node 0 (flow/magic_pex.tcl). Returns the number added.
+proc pex_isolbox {spice isol} {
+    set wells [dict create]
+    foreach line [split [readfile $isol] \n] {
+        if {[llength $line] != 11} continue
+        lassign $line cell ox0 oy0 ox1 oy1 ix0 iy0 ix1 iy1 s i
+        set wo [expr {$ox1 - $ox0}]; set lo [expr {$oy1 - $oy0}]
+        set wi [expr {$ix1 - $ix0}]; set li [expr {$iy1 - $iy0}]
+        dict lappend wells [string tolower $cell] [format "%s %s 0 isolbox w=%gu l=%gu aw=%gp pw=%gu ab=%gp pb=%gu" \
+            $s $i $wo $lo [expr {$wi*$li}] [expr {2*($wi+$li)}] [expr {$wo*$lo}] [expr {2*($wo+$lo)}]]
+    }
+    set out {}; set cur {}; set n 0
+    foreach l [split [readfile $spice] \n] {
+        set t [string tolower [lindex $l 0]]
+        if {$t eq ".subckt"} { set cur [string tolower [lindex $l 1]] }
+        if {$t eq ".ends" && [dict exists $wells $cur]} {
+            set k 0
+            foreach w [dict get $wells $cur] { lappend out "Xisolbox[incr k] $w"; incr n }
+            dict unset wells $cur
+        }
+        lappend out $l
+    }
+    if {[dict size $wells]} { die "pex: no subcircuit for the isolated well(s) of [dict keys $wells] in $spice" }
+    writefile $spice [join $out \n]
+    return $n
 }
 
 # --- DRC over a tile of units -------------------------------------------------

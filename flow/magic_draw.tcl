@@ -2,7 +2,8 @@
 # Environment: EMSOMA_LIB (lib/emsoma), EMSOMA_CASES (case file), EMSOMA_CELL,
 # EMSOMA_OUT (output folder). Writes OUT/CELL.mag (+ subcells), OUT/CELL.gds,
 # OUT/CELL.cdl (reference netlist, element lines), OUT/CELL.contract (Tcl dict)
-# and OUT/CELL.structure (expectations for structure_check.py). Exit 1 on error.
+# OUT/CELL.structure (expectations for structure_check.py) and OUT/CELL.isolbox
+# (the isolated wells: flow/gds_fix.py, flow.tcl pex). Exit 1 on error.
 # A case file holds   case NAME { body returning a contract }   entries.
 source [file join $env(EMSOMA_LIB) emsoma.tcl]
 
@@ -42,6 +43,7 @@ if {[catch {
         foreach d [dict get $contract dummies] { puts $f "dummy [join $d]" }
     }
     close $f
+    emsoma::write_isolbox $contract $cell.isolbox
     puts "EMSOMA-DRAW-OK $cell"
 } err]} {
     puts stderr "EMSOMA-DRAW-ERROR: $err"

@@ -32,7 +32,8 @@ if {[catch {
     if {[dict exists $spec redraw]} {
         set body [string map [dict get $spec redraw] [dict get $::cases $cell]]
         if {$body eq [dict get $::cases $cell]} { error "fault $id: redraw map changes nothing" }
-        namespace eval :: $body
+        # the wells drawn are the faulty layout's own (an isolation fault has none)
+        emsoma::write_isolbox [namespace eval :: $body] $cell.isolbox
     } elseif {[dict exists $spec plant]} {
         foreach m [glob -directory $good *.mag] { file copy $m $out }
         load $cell -silent
@@ -43,6 +44,7 @@ if {[catch {
         select clear
         namespace eval :: [list set contract $contract]
         namespace eval :: [dict get $spec plant]
+        emsoma::write_isolbox $contract $cell.isolbox
     } else {
         error "fault $id: needs 'redraw' or 'plant'"
     }

@@ -15,6 +15,9 @@ proc expect_error {gen params rule value} {
     if {$gen eq "guardring"} {
         set inner [emsoma::mos ${cell}_in {type n w 1 l 0.45}]
         set code [catch {emsoma::guardring $cell $inner $params} msg opts]
+    } elseif {$gen eq "mosarray"} {
+        # the unit-array engine takes its caller's name first
+        set code [catch {emsoma::mosarray mosarray $cell $params} msg opts]
     } else {
         set code [catch {emsoma::$gen $cell $params} msg opts]
     }
@@ -27,7 +30,11 @@ proc expect_error {gen params rule value} {
 # expect_ok GEN PARAMS: a legal parameter set draws (guards against a check that refuses everything)
 proc expect_ok {gen params} {
     set name "gen_${gen}_[incr ::n]_accepts"
-    set code [catch {emsoma::$gen gentest_[incr ::n] $params} msg]
+    if {$gen eq "mosarray"} {
+        set code [catch {emsoma::mosarray mosarray gentest_[incr ::n] $params} msg]
+    } else {
+        set code [catch {emsoma::$gen gentest_[incr ::n] $params} msg]
+    }
     record $name [expr {$code == 0}] [expr {$code ? "error: $msg" : "drew $params"}]
 }
 

@@ -17,6 +17,17 @@
 # heights (stacked instances, ports 0.45 um apart or more inside one).
 # A block is itself an instance for a parent block: its ports are the tops of
 # its spine columns, at staggered heights above everything else.
+#
+# Shelves: an instance on side L+ (R+) sits beside the previous L (R)
+# instance, farther from the spine, on the same shelf (the shelf is as tall as
+# the taller of the two). Its ports are lifted to Metal4 (Via1/Via2/Via3 as
+# needed) and its stubs run on Metal4 over the near instance (which holds no
+# Metal4) to a Via3 on the column; the columns of one side serve both. Two
+# instances per shelf at most: the Metal4 stubs of a far instance never meet
+# another far instance's (shelves do not overlap in height).
+#
+# Isolated wells: the children's 'isolbox' entries (cell, boxes in that cell,
+# nets s and i of that cell) are passed up unchanged (one entry per cell).
 
 namespace eval emsoma {}
 
@@ -31,7 +42,7 @@ proc emsoma::block_check {params} {
         lassign $i inst c side map
         if {$inst in $seen} { fail block usage "instance name '$inst' used twice" }
         lappend seen $inst
-        check_enum block side $side {L R}
+        check_enum block side $side {L R L+ R+}
         foreach k {cell ports elements} {
             if {![dict exists $c $k]} { fail block usage "instance $inst: contract lacks '$k'" }
         }
@@ -58,6 +69,16 @@ proc emsoma::via2_at {x y} {
     paint via2 [expr {$x - $a}] [expr {$y - $a}] [expr {$x + $a}] [expr {$y + $a}]
 }
 
+# Via3 centred at x y: Metal3 and Metal4 pads as via2_at's.
+proc emsoma::via3_at {x y} {
+    set a [expr {[rule via_n_w] / 2.0 + [rule via1_area_border]}]
+    set ex [expr {[rule via_n_w] / 2.0 + [rule mn_enc_via_end]}]
+    set ey [expr {[rule stub_w] / 2.0}]
+    paint m3 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
+    paint m4 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
+    paint via3 [expr {$x - $a}] [expr {$y - $a}] [expr {$x + $a}] [expr {$y + $a}]
+}
+
 proc emsoma::block {name params} {
     set p [block_check $params]
     set gap [dict get $p gap]
@@ -69,10 +90,11 @@ proc emsoma::block {name params} {
     set nets $bports
     set sides [dict create]
     foreach i [dict get $p insts] {
+        set sd [string index [lindex $i 2] 0]
         dict for {port net} [lindex $i 3] {
             if {$net ni $nets} { lappend nets $net }
-            if {![dict exists $sides $net] || [lindex $i 2] ni [dict get $sides $net]} {
-                dict lappend sides $net [lindex $i 2]
+            if {![dict exists $sides $net] || $sd ni [dict get $sides $net]} {
+                dict lappend sides $net $sd
             }
         }
     }
@@ -88,36 +110,51 @@ proc emsoma::block {name params} {
     cell_begin $name
     # placement: L stack right-aligned at -sgap, R stack left-aligned at spw + sgap
     set y [dict create L 0.0 R 0.0]
+    # the current shelf of each side: its bottom, the near instance's width, its top
+    set shelf [dict create L {0.0 0.0 0.0} R {0.0 0.0 0.0}]
     set placed {}
     foreach i [dict get $p insts] {
         lassign $i inst c side map
+        set sd [string index $side 0]
+        set far [expr {[string index $side 1] eq "+"}]
         lassign [bbox_of [dict get $c cell]] bx0 by0 bx1 by1
         set wd [expr {$bx1 - $bx0}]; set ht [expr {$by1 - $by0}]
-        set Y [snap [dict get $y $side]]
-        if {$side eq "R"} {
-            set X [snap [expr {$spw + $sgap}]]
+        if {$far} {
+            lassign [dict get $shelf $sd] sy0 swd stop
+            if {$swd == 0.0} { fail block usage "instance $inst on side $side has no near instance on side $sd before it" }
+            set Y [snap $sy0]
+            set off [expr {$sgap + $swd + $gap}]
+            dict set shelf $sd [list $sy0 -1.0 [expr {max($stop, $Y + $ht)}]]
+        } else {
+            set Y [snap [expr {max([dict get $y $sd], [lindex [dict get $shelf $sd] 2] + $gap)}]]
+            if {[lindex [dict get $shelf $sd] 2] == 0.0} { set Y [snap [dict get $y $sd]] }
+            set off $sgap
+            dict set shelf $sd [list $Y $wd [expr {$Y + $ht}]]
+        }
+        if {$sd eq "R"} {
+            set X [snap [expr {$spw + $off}]]
             box values ${X}um ${Y}um ${X}um ${Y}um
             getcell [dict get $c cell]
             set xf [list 1 [expr {$X - $bx0}]]      ;# x' = X + (x - bx0)
         } else {
-            set X [snap [expr {-$sgap - $wd}]]
+            set X [snap [expr {-$off - $wd}]]
             box values ${X}um ${Y}um ${X}um ${Y}um
             getcell [dict get $c cell] h
             set xf [list -1 [expr {$X + $bx1}]]     ;# mirrored: x' = X + (bx1 - x)
         }
         identify $inst
         select clear
-        lappend placed [list $inst $c $side $map $xf [expr {$Y - $by0}]]
-        dict set y $side [expr {$Y + $ht + $gap}]
+        lappend placed [list $inst $c $sd $map $xf [expr {$Y - $by0}] $far]
+        dict set y $sd [expr {max([dict get $y $sd], $Y + $ht + $gap)}]
     }
     set top [expr {max([dict get $y L], [dict get $y R]) - $gap}]
 
     # stubs; reference netlist, rings and dummies in block coordinates
     set span [dict create]
-    set elems {}; set rings {}; set dummies {}; set cuts [dict create]
+    set elems {}; set rings {}; set dummies {}; set cuts [dict create]; set isolbox {}
     set e [expr {[rule via_n_w] / 2.0 + [rule mn_enc_via_end]}]
     foreach pl $placed {
-        lassign $pl inst c side map xf yf
+        lassign $pl inst c side map xf yf far
         lassign $xf sx ox
         set cpins [expr {[dict exists $c pins] ? [dict get $c pins] : [pins_of [dict get $c cell]]}]
         dict for {port b} $cpins {
@@ -130,21 +167,36 @@ proc emsoma::block {name params} {
             switch $layer {
                 m1 { via1 $px $py }
                 m2 {}
-                m3 { via2_at $px $py }
+                m3 { if {!$far} { via2_at $px $py } }
                 default { fail block usage "instance $inst port $port on $layer: only m1-m3 ports are routed" }
             }
             set cx [dict get $col $net $side]
-            paint m2 [expr {min($px, $cx) - $e}] [expr {$py - $stw / 2.0}] \
+            set sl [expr {$far ? "m4" : "m2"}]
+            if {$far} {
+                # lift to Metal4 at the port, Metal4 stub, Via3 on the column
+                if {$layer ne "m3"} {
+                    via2_at $px $py
+                    # the lifted pads alone are below Mn.d: stretch them along the stub
+                    set la [expr {[rule m2_area] / $stw + [rule grid]}]
+                    set xo [expr {$px < $cx ? $px + $la : $px - $la}]
+                    foreach lay {m2 m3} {
+                        paint $lay [expr {min($px, $xo) - $e}] [expr {$py - $stw / 2.0}] \
+                                   [expr {max($px, $xo) + $e}] [expr {$py + $stw / 2.0}]
+                    }
+                }
+                via3_at $px $py
+            }
+            paint $sl [expr {min($px, $cx) - $e}] [expr {$py - $stw / 2.0}] \
                      [expr {max($px, $cx) + $e}] [expr {$py + $stw / 2.0}]
-            via2_at $cx $py
+            if {$far} { via3_at $cx $py } else { via2_at $cx $py }
             # a cut across the stub's middle opens this port (planted faults)
             set xm [snap [expr {($px + $cx) / 2.0}]]
-            dict set cuts ${inst}_$port [list $name [expr {$xm - 0.3}] [expr {$py - $stw}] [expr {$xm + 0.3}] [expr {$py + $stw}] m2]
+            dict set cuts ${inst}_$port [list $name [expr {$xm - 0.3}] [expr {$py - $stw}] [expr {$xm + 0.3}] [expr {$py + $stw}] $sl]
             dict lappend span "$net $side" $py
         }
         foreach el [dict get $c elements] {
             set out [list "[string index [lindex $el 0] 0]${inst}_[lindex $el 0]"]
-            set model_at [lsearch -regexp $el {^(sg13_hv_nmos|sg13_hv_pmos|rppd)$}]
+            set model_at [lsearch -regexp $el {^(sg13_hv_nmos|sg13_hv_pmos|rppd|isolbox)$}]
             for {set j 1} {$j < [llength $el]} {incr j} {
                 set t [lindex $el $j]
                 if {$j < $model_at} {
@@ -163,6 +215,11 @@ proc emsoma::block {name params} {
                     dict set nr $k [list [expr {min($u0,$u1)}] [expr {$b0 + $yf}] [expr {max($u0,$u1)}] [expr {$b1 + $yf}]]
                 }
                 lappend rings $nr
+            }
+        }
+        if {[dict exists $c isolbox]} {
+            foreach ib [dict get $c isolbox] {
+                if {[lsearch -index 1 $isolbox [dict get $ib cell]] < 0} { lappend isolbox $ib }
             }
         }
         if {[dict exists $c dummies]} {
@@ -207,5 +264,5 @@ proc emsoma::block {name params} {
         }
     }
     return [dict create cell $name ports $bports elements $elems rings $rings \
-                dummies $dummies cuts $cuts bbox [bbox_of $name]]
+                dummies $dummies cuts $cuts isolbox $isolbox bbox [bbox_of $name]]
 }

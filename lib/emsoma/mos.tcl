@@ -167,8 +167,10 @@ proc emsoma::mos {name params} {
 # >= 0.62 um, here the whole ring), and Magic's pwell type in the hole, so
 # Magic extracts the devices' bulk as the p-well node (pwell is not written to
 # GDS; KLayout finds the isolated p-well from NWell holes over nBuLay).
-# Returns {outer {x0 y0 x1 y1} inner {...} nbl {...}}.
-proc emsoma::iso_well {name idx} {
+# The n-well ring's port is named pname (none if pname is empty: the caller
+# ties the ring). Returns {outer {x0 y0 x1 y1} inner {...} nbl {...} ring_w W
+# tap {x0 y0 x1 y1} tap_w W} (tap: the outer box of the n+ tap ring).
+proc emsoma::iso_well {name idx {pname NW}} {
     lassign [bbox_of $name] bx0 by0 bx1 by1
     set gap [expr {max([rule nw_hvn_s], [rule nw_hvptap_s], [rule nw_isoact_s])}]
     set c   [rule cont_w]
@@ -201,6 +203,7 @@ proc emsoma::iso_well {name idx} {
     }
     paint dnwell $ox0 $oy0 $ox1 $oy1
     paint pwell $ix0 $iy0 $ix1 $iy1
-    port NW m1 $tx0 $ty0 [expr {$tx0 + $tw}] [expr {$ty0 + $tw}] [expr {$idx + 1}]
-    return [list outer [list $ox0 $oy0 $ox1 $oy1] inner [list $ix0 $iy0 $ix1 $iy1] nbl [list $ox0 $oy0 $ox1 $oy1] ring_w $rw]
+    if {$pname ne {}} { port $pname m1 $tx0 $ty0 [expr {$tx0 + $tw}] [expr {$ty0 + $tw}] [expr {$idx + 1}] }
+    return [list outer [list $ox0 $oy0 $ox1 $oy1] inner [list $ix0 $iy0 $ix1 $iy1] nbl [list $ox0 $oy0 $ox1 $oy1] ring_w $rw \
+                tap [list $tx0 $ty0 $tx1 $ty1] tap_w $tw]
 }

@@ -137,9 +137,70 @@ proc emsoma::net_rank {dev net devnets ns} {
 }
 
 # --- the engine ------------------------------------------------------------------
-# p: type w l uf rows dummies ring rail bulk ports (see the header).
-# Each unit in rows: dict with dev d g s and optionally w (default p's w).
+# Options of the engine beyond the mirrors' and pairs' (all optional):
+#   bare 0|1      1: a column whose net occurs in no other column of the array
+#                 and is no port (the inner node of a one-finger series device)
+#                 is drawn as bare diffusion between its gates: no contact, no
+#                 track, no riser. Each such node is a single diffusion, so LVS
+#                 sees the same chain as the schematic and nothing needs strapping.
+#   unit 'flip 1' (uf odd): the unit is drawn drain first (D ... S), so two
+#                 one-finger units can share a column: a flipped unit followed
+#                 by a plain one shares their common source. With uf odd, any
+#                 unit whose first column carries the previous unit's last net
+#                 (and width) shares that column instead of breaking.
+#   dstyle share|rail   share (default): a dummy shares the column of its
+#                 neighbour (as above); rail: a dummy is one gate of length
+#                 l/ns on its own diffusion, every terminal on the rail. LVS
+#                 drops it (all terminals on one net), so units whose source is
+#                 not the rail need no dummy devices in the schematic; one
+#                 rail dummy stands between the units at a break.
+#   iso 0|1, iso_net NET   1 (NMOS, ring 1): the ring (p+, on the rail = the
+#                 bulk) sits in an isolated p-well: nBuLay under an n-well
+#                 ring (emsoma::iso_well) on net iso_net (a port; joined by
+#                 Metal2 to the riser when the array has that net already).
+#                 The contract's 'isolbox' lists the well (cell, outer and
+#                 inner boxes, nets s = rail, i = iso_net) for the kit's LVS
+#                 device isolbox (flow/gds_fix.py draws its recognition layer)
+#                 and for the extraction (flow.tcl pex adds the junction model);
+#                 its reference element is 'D.. rail NAME_nbl iso_sub isolbox w= l='
+#                 (iso_sub: the substrate's net, default VSS; the I terminal on
+#                 a net of its own: the kit's LVS leaves nBuLay unconnected, see
+#                 flow/common.tcl sim_to_cdl).
+proc emsoma::mosarray_check {gen p} {
+    set p [dict merge {bare 0 dstyle share iso 0 iso_net {} iso_sub VSS} $p]
+    dict with p {}
+    check_enum $gen bare $bare {0 1}
+    check_enum $gen dstyle $dstyle {share rail}
+    check_enum $gen iso $iso {0 1}
+    if {$iso} {
+        if {$type ne "n" || !$ring} {
+            fail $gen usage "iso = 1 needs type = n and ring = 1 (type = $type, ring = $ring): the isolated p-well holds NMOS and their p+ ring"
+        }
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $iso_net]} { fail $gen usage "iso_net = '$iso_net' is not a net name" }
+    }
+    foreach row $rows {
+        foreach u $row {
+            if {[dict exists $u flip] && [dict get $u flip] ni {0 1}} {
+                fail $gen usage "unit [dict get $u dev]: flip = '[dict get $u flip]' must be 0 or 1"
+            }
+            if {[dict exists $u flip] && [dict get $u flip] && $uf % 2 == 0} {
+                fail $gen usage "unit [dict get $u dev]: flip = 1 needs an odd uf (uf = $uf begins and ends on the source)"
+            }
+        }
+    }
+    return $p
+}
+
+# A rail dummy (dstyle rail): one gate on its own diffusion, every terminal on the rail.
+proc emsoma::rail_dummy {rail uw} {
+    return [list [list col $rail $uw] [list gate $rail DUMMY $uw 1] [list col $rail $uw]]
+}
+
+# p: type w l uf rows dummies ring rail bulk ports (see the header), and the
+# options above. Each unit in rows: dict with dev d g s, optionally w (default
+# p's w) and flip.
 proc emsoma::mosarray {gen name p} {
+    set p [mosarray_check $gen $p]
     dict with p {}
     lassign [series_split $gen $l] ns ls
     set model [expr {$type eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
@@ -158,43 +219,68 @@ proc emsoma::mosarray {gen name p} {
     set devnets [dict create]
     foreach row $rows { foreach u $row { dict set devnets [dict get $u dev] $u } }
     set core [expr {$ring ? "${name}_core" : $name}]
+    # a rail dummy: one gate on its own diffusion, every terminal on the rail
 
     # 1. rows of items: {col NET W} {gate NET DEV W DUMMY} {break}; a finger of
     #    ns series gates is ns gate items with contacted inner columns between
     set rowitems {}
     foreach row $rows {
         set items {}
-        set lasts {}; set lastw {}
+        set lastcol {}; set lastw {}
         foreach u $row {
             set uw [expr {[dict exists $u w] ? [dict get $u w] : $w}]
             set s [dict get $u s]; set d [dict get $u d]; set g [dict get $u g]; set dv [dict get $u dev]
+            set flip [expr {[dict exists $u flip] ? [dict get $u flip] : 0}]
+            set first [expr {$flip ? $d : $s}]
             if {![llength $items]} {
-                if {$dummies} { lappend items [list col $s $uw] {*}[finger_items $ns $rail DUMMY $uw 1 $s $s] }
-                lappend items [list col $s $uw]
-            } elseif {$lasts ne $s || $lastw != $uw} {
-                if {$dummies} { lappend items {*}[finger_items $ns $rail DUMMY $lastw 1 $lastcol $lastcol] [list col $lastcol $lastw] }
-                lappend items [list break]
-                if {$dummies} { lappend items [list col $s $uw] {*}[finger_items $ns $rail DUMMY $uw 1 $s $s] }
-                lappend items [list col $s $uw]
+                if {$dummies && $dstyle eq "rail"} {
+                    lappend items {*}[rail_dummy $rail $uw] [list break]
+                } elseif {$dummies} { lappend items [list col $first $uw] {*}[finger_items $ns $rail DUMMY $uw 1 $first $first] }
+                lappend items [list col $first $uw]
+            } elseif {$lastcol ne $first || $lastw != $uw} {
+                if {$dummies && $dstyle eq "rail"} {
+                    lappend items [list break] {*}[rail_dummy $rail [expr {min($lastw, $uw)}]] [list break]
+                } else {
+                    if {$dummies} { lappend items {*}[finger_items $ns $rail DUMMY $lastw 1 $lastcol $lastcol] [list col $lastcol $lastw] }
+                    lappend items [list break]
+                    if {$dummies} { lappend items [list col $first $uw] {*}[finger_items $ns $rail DUMMY $uw 1 $first $first] }
+                }
+                lappend items [list col $first $uw]
             }
             for {set f 1} {$f <= $uf} {incr f} {
-                # finger f runs from column f-1 to column f (S D S D ... S)
-                set left  [expr {$f % 2 ? $s : $d}]
-                set right [expr {$f % 2 ? $d : $s}]
+                # finger f runs from column f-1 to column f (S D S D ... S; a
+                # flipped unit D S)
+                set srcleft [expr {($f % 2 == 1) != $flip}]
+                set left  [expr {$srcleft ? $s : $d}]
+                set right [expr {$srcleft ? $d : $s}]
                 set inner {}
                 for {set k 1} {$k < $ns} {incr k} {
                     # inner node k counted from the source side: <dev>_n<k>
-                    lappend inner ${dv}_n[expr {$f % 2 ? $k : $ns - $k}]
+                    lappend inner ${dv}_n[expr {$srcleft ? $k : $ns - $k}]
                 }
                 lappend items {*}[finger_items $ns $g $dv $uw 0 {} {} $inner] [list col $right $uw]
             }
-            # an odd uf ends the unit on its drain column: the next unit cannot
-            # share it, so it starts a new diffusion (break)
-            set lastcol [expr {$uf % 2 ? $d : $s}]
-            set lasts [expr {$uf % 2 ? "" : $s}]; set lastw $uw
+            # the unit's last column: the next unit shares it if it begins on
+            # the same net (uf even: always the source; uf odd: the drain, or
+            # the source of a flipped unit), else the diffusion breaks
+            set lastcol $right
+            set lastw $uw
         }
-        if {$dummies} { lappend items {*}[finger_items $ns $rail DUMMY $lastw 1 $lastcol $lastcol] [list col $lastcol $lastw] }
+        if {$dummies && $dstyle eq "rail"} {
+            lappend items [list break] {*}[rail_dummy $rail $lastw]
+        } elseif {$dummies} { lappend items {*}[finger_items $ns $rail DUMMY $lastw 1 $lastcol $lastcol] [list col $lastcol $lastw] }
         lappend rowitems $items
+    }
+    # bare columns (bare 1): nets in exactly one column of the array, no port, not the rail
+    set bare_nets {}
+    if {$bare} {
+        set ncol [dict create]
+        foreach items $rowitems {
+            foreach it $items { if {[lindex $it 0] eq "col"} { dict incr ncol [lindex $it 1] } }
+        }
+        dict for {n k} $ncol {
+            if {$k == 1 && $n ni $ports && $n ne $rail} { lappend bare_nets $n }
+        }
     }
     # dummy rows below and above: as many fingers as the widest row spans
     if {$dummies >= 2} {
@@ -257,7 +343,7 @@ proc emsoma::mosarray {gen name p} {
     foreach rg $geo {
         set wr 0.0
         foreach s [dict get $rg segs] { set wr [expr {max($wr, [lindex $s 2])}] }
-        set cnets {}; foreach col [dict get $rg cols] { if {[lindex $col 0] ni $cnets} { lappend cnets [lindex $col 0] } }
+        set cnets {}; foreach col [dict get $rg cols] { if {[lindex $col 0] ni $cnets && [lindex $col 0] ni $bare_nets} { lappend cnets [lindex $col 0] } }
         set gnets {}; foreach gt [dict get $rg gates] { if {[lindex $gt 0] ni $gnets} { lappend gnets [lindex $gt 0] } }
         set yct0 [expr {$wr + [rule pcont_act_s] + [rule gate_act_s_extra]}]
         set yg0  [expr {$yct0 + $c + $vb}]
@@ -312,6 +398,7 @@ proc emsoma::mosarray {gen name p} {
         set trackx [dict create]   ;# net -> max via x on this row's track
         foreach col [dict get $rg cols] {
             lassign $col net cx cw
+            if {$net in $bare_nets} continue
             set yt [expr {$y0 + [dict get $ctrk $net]}]
             paint $dcon $cx [expr {$y0 + $enc}] [expr {$cx + $c}] [expr {$y0 + $cw - $enc}]
             paint m1 $cx [expr {$yt - $m1y}] [expr {$cx + $c}] [expr {$y0 + $cw - $enc + $m1e}]
@@ -436,6 +523,31 @@ proc emsoma::mosarray {gen name p} {
         set ix0 [lindex [dict get [lindex [dict get $out rings] end] inner] 0]
         set ya [lindex [dict get $out riser_y] 0]
         paint m1 [expr {$ix0 - [rule m1_w]}] $ya [expr {[dict get $out riser_x]}] [expr {$ya + [rule m1_riser_w]}]
+    }
+    if {$iso} {
+        # isolated p-well around the ring (the ring's cell is the current cell)
+        set have [expr {$iso_net in $nets}]
+        set ib [iso_well $name [llength [dict get $out ports]] [expr {$have ? {} : $iso_net}]]
+        if {$have} {
+            # the n-well ring joins the riser of its net: Metal2 from the riser's
+            # lowest Via1 (its port, if it is one) to a Via1 on the ring's left side
+            set yv [tcl::mathfunc::min {*}[dict get $vias $iso_net]]
+            lassign [dict get $ib tap] tx0 ty0 tx1 ty1
+            set tw [expr {[dict get $ib tap_w]}]
+            set xv [expr {$tx0 + $tw / 2.0}]
+            via1 $xv $yv
+            m2_track [expr {$xv - [dict get $vh m2x]}] [expr {[dict get $xr $iso_net] + [dict get $vh m2x]}] $yv
+        } else {
+            dict lappend out ports $iso_net
+        }
+        dict set out bbox [bbox_of $name]
+        # the kit's LVS extracts the well as an isolbox device (flow/gds_fix.py
+        # draws its recognition layer): S = p-well, I = n-well/nBuLay, Bn = substrate
+        lassign [dict get $ib outer] ox0 oy0 ox1 oy1
+        dict lappend out elements [list DISO_$name $rail ${name}_nbl $iso_sub isolbox \
+            w=[fmt [expr {$ox1 - $ox0}]]u l=[fmt [expr {$oy1 - $oy0}]]u]
+        dict set out isolbox [list [dict create cell $name s $rail i $iso_net \
+            outer [dict get $ib outer] inner [dict get $ib inner]]]
     }
     return $out
 }

@@ -149,3 +149,19 @@ proc emsoma::lift_pins {sub dx dy {rename {}}} {
         port $n $layer [expr {$x0+$dx}] [expr {$y0+$dy}] [expr {$x1+$dx}] [expr {$y1+$dy}] [incr i]
     }
 }
+
+# The isolated wells of a contract ('isolbox': cell, outer and inner boxes in
+# that cell, nets s (p-well) and i (n-well/nBuLay) of that cell), one line each:
+#   CELL OX0 OY0 OX1 OY1 IX0 IY0 IX1 IY1 S I
+# read by flow/gds_fix.py (the kit's isolbox recognition layer and label) and
+# flow.tcl pex (the well's junction model in the extracted netlist).
+proc emsoma::write_isolbox {contract file} {
+    set f [open $file w]
+    if {[dict exists $contract isolbox]} {
+        foreach ib [dict get $contract isolbox] {
+            puts $f [join [concat [dict get $ib cell] [dict get $ib outer] [dict get $ib inner] \
+                               [dict get $ib s] [dict get $ib i]]]
+        }
+    }
+    close $f
+}

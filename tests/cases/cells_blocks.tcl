@@ -21,3 +21,17 @@ case block_nested {
         [list DEMO $inner R {VDD VDD VSS VSS A A C C D D}] \
         [list PM $pm L {IN C OUT D VDD VDD}] ]]
 }
+
+# Shelves: a far instance (L+, R+) beside a near one, its stubs on Metal4
+# over the near instance to the same spine columns.
+case block_shelf {
+    set pm [emsoma::mirror block_shelf_pm {type p kind simple w 2.0 l 4.0 units 2 ratio 1 style cc}]
+    set pf [emsoma::mirror block_shelf_pf {type p kind simple w 1.0 l 2.0 units 1 ratio 2}]
+    set nm [emsoma::mirror block_shelf_nm {type n kind simple w 2.0 l 4.0 units 2 ratio 1 style cc}]
+    set ra [emsoma::rarray block_shelf_r {w 0.5 l 10 res {{RA 4} {RB 2}} pattern id dummies 1 ring 1 sub VSS}]
+    emsoma::block block_shelf [list ports {VDD VSS A C D} insts [list \
+        [list PM $pm L {IN A OUT B VDD VDD}] \
+        [list PF $pf L+ {IN B OUT E VDD VDD}] \
+        [list NM $nm R {IN B OUT C VSS VSS}] \
+        [list RA $ra R+ {RA_A C RA_B E RB_A D RB_B VSS VSS VSS}] ]]
+}

@@ -36,3 +36,15 @@ case hvnmos_iso_pair {
     dict set c iso [list hvnmos_iso_pair_a [dict get $a iso] hvnmos_iso_pair_b [dict get $b iso]]
     set c
 }
+
+# A unit array in an isolated p-well (emsoma::mosarray iso 1): two 5u/30u
+# one-finger NMOS (three series gates, inner nodes bare diffusion), the first
+# drawn drain first so both share their source column, rail dummies on their
+# own diffusion; the n-well ring on the source net S (strapped to its riser). A p+ ring on VSS around it ties
+# the substrate (the isolbox device's third terminal).
+case hvnmos_iso_array {
+    set a [emsoma::mosarray mosarray hvnmos_iso_array_a [dict create type n w 5.0 l 30.0 uf 1 \
+        rows [list [list {dev MA d DA g G s S flip 1} {dev MB d DB g G s S}]] \
+        dummies 1 dstyle rail bare 1 ring 1 rail B bulk B ports {DA DB G S B} iso 1 iso_net S]]
+    emsoma::guardring hvnmos_iso_array $a {type p net VSS}
+}

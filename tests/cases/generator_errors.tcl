@@ -66,3 +66,15 @@ expect_error mos        {type p iso 1}                  usage    p
 expect_error mos        {type n tap 0 iso 1}            usage    0
 expect_error mos        {type n iso 2}                  usage    2
 expect_ok    mos        {type n w 1.0 l 0.45 iso 1}
+# unit-array engine options (issue 5): isolated p-well, flipped units, bare columns, rail dummies
+set ma {type n w 2.0 l 20.0 uf 1 dummies 1 ring 1 rail B bulk B ports {D1 D2 G S B}
+        rows {{{dev M1 d D1 g G s S flip 1} {dev M2 d D2 g G s S}}}}
+expect_error mosarray   [dict merge $ma {type p}  {iso 1 iso_net NW}]  usage    p
+expect_error mosarray   [dict merge $ma {ring 0 iso 1 iso_net NW}]     usage    ring
+expect_error mosarray   [dict merge $ma {iso 1 iso_net 1W}]            usage    1W
+expect_error mosarray   [dict merge $ma {iso 2}]                       usage    2
+expect_error mosarray   [dict merge $ma {dstyle wall}]                 usage    wall
+expect_error mosarray   [dict merge $ma {bare 3}]                      usage    3
+expect_error mosarray   [dict merge $ma {uf 2}]                        usage    flip
+expect_error mosarray   [dict merge $ma {rows {{{dev M1 d D1 g G s S flip x}}}}] usage x
+expect_ok    mosarray   [dict merge $ma {iso 1 iso_net NW dstyle rail bare 1}]
