@@ -6,13 +6,35 @@ has status Match (MatchWithWarning and Skipped count as mismatch: a warning
 is an ambiguity that LVS resolved by guessing), both sides hold devices, and
 every schematic top pin is a layout top pin, no two on one net (the deck's strict port mode,
 flag_missing_ports, is not kept in the database, so it is redone here: a net
-cut off its pin otherwise still "matches" by topology).
+cut off its pin otherwise still "matches" by topology). One exception: the
+floating I net of an isolbox (floating_isolbox_i).
 detail counts what did not match. Exit code 0 either way (the verdict is data).
 """
 import sys
 import klayout.db as db
 
 OK = (db.NetlistCrossReference.Match,)
+
+
+def floating_isolbox_i(pair):
+    """A net that is nothing but the I terminal of one isolbox on each side.
+    The kit deck connects the I terminal to nBuLay and nBuLay to nothing, so
+    it is a net of its own (flow/common.tcl sim_to_cdl); two wells alike on
+    the same p-well and substrate nets (the converters' VREF wells) make those
+    one-terminal nets interchangeable, and LVS pairs them with a warning. The
+    pairing of such a net carries no connection, so it is not a mismatch."""
+    if pair.status() != db.NetlistCrossReference.MatchWithWarning:
+        return False
+    for net in (pair.first(), pair.second()):
+        if net is None:
+            return False
+        terms = list(net.each_terminal())
+        if len(terms) != 1 or net.pin_count() != 0 or net.subcircuit_pin_count() != 0:
+            return False
+        t = terms[0]
+        if t.device().device_class().name.lower() != "isolbox" or t.terminal_def().name != "I":
+            return False
+    return True
 
 
 def main(lvsdb, block, out):
@@ -34,7 +56,7 @@ def main(lvsdb, block, out):
             if d.status() not in OK:
                 bad["device"] += 1
         for n in x.each_net_pair(c):
-            if n.status() not in OK:
+            if n.status() not in OK and not floating_isolbox_i(n):
                 bad["net"] += 1
         for p in x.each_pin_pair(c):
             if p.status() not in OK:

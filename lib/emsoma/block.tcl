@@ -32,7 +32,7 @@
 namespace eval emsoma {}
 
 proc emsoma::block_check {params} {
-    set defs [dict create insts {} ports {} gap {}]
+    set defs [dict create insts {} ports {} gap {} pitch {}]
     need_keys block $params $defs
     set p [dict merge $defs $params]
     if {![llength [dict get $p insts]]} { fail block usage "insts is empty" }
@@ -54,7 +54,21 @@ proc emsoma::block_check {params} {
         }
     }
     if {[dict get $p gap] eq {}} { dict set p gap [rule block_gap] }
-    check_len block gap [dict get $p gap] [rule nbl_s_diffnet] 100 NBL.c
+    # spine pitch: the Via2/Via3 pads (0.29 along x) lie inside the 0.30 column,
+    # so the columns need only Mn.b between them
+    if {[dict get $p pitch] eq {}} { dict set p pitch [rule spine_pitch] }
+    check_len block pitch [dict get $p pitch] [expr {[rule spine_w] + [rule mn_s]}] 10 Mn.b
+    # instances with isolated wells (nBuLay) need NBL.c between them, others
+    # NW.b1 (n-wells of different nets)
+    set iso 0
+    foreach i [dict get $p insts] {
+        if {[dict exists [lindex $i 1] isolbox] && [llength [dict get [lindex $i 1] isolbox]]} { set iso 1 }
+    }
+    if {$iso} {
+        check_len block gap [dict get $p gap] [rule nbl_s_diffnet] 100 NBL.c
+    } else {
+        check_len block gap [dict get $p gap] [rule nw_s_diffnet] 100 NW.b1
+    }
     return $p
 }
 
@@ -82,7 +96,7 @@ proc emsoma::via3_at {x y} {
 proc emsoma::block {name params} {
     set p [block_check $params]
     set gap [dict get $p gap]
-    set sgap [rule spine_gap]; set pitch [rule spine_pitch]; set sw [rule spine_w]
+    set sgap [rule spine_gap]; set pitch [dict get $p pitch]; set sw [rule spine_w]
     set stw [rule stub_w]
     set bports [dict get $p ports]
 
@@ -112,6 +126,8 @@ proc emsoma::block {name params} {
     set y [dict create L 0.0 R 0.0]
     # the current shelf of each side: its bottom, the near instance's width, its top
     set shelf [dict create L {0.0 0.0 0.0} R {0.0 0.0 0.0}]
+    set nearc [dict create]
+    set metal4 0
     set placed {}
     foreach i [dict get $p insts] {
         lassign $i inst c side map
@@ -121,7 +137,10 @@ proc emsoma::block {name params} {
         set wd [expr {$bx1 - $bx0}]; set ht [expr {$by1 - $by0}]
         if {$far} {
             lassign [dict get $shelf $sd] sy0 swd stop
-            if {$swd == 0.0} { fail block usage "instance $inst on side $side has no near instance on side $sd before it" }
+            if {$swd <= 0.0} { fail block usage "instance $inst on side $side has no near instance on side $sd before it (or that one has a far instance already)" }
+            if {[dict exists $nearc $sd metal4] && [dict get $nearc $sd metal4]} {
+                fail block usage "instance $inst on side $side: its Metal4 stubs would cross the near instance [dict get $nearc $sd cell], which routes on Metal4"
+            }
             set Y [snap $sy0]
             set off [expr {$sgap + $swd + $gap}]
             dict set shelf $sd [list $sy0 -1.0 [expr {max($stop, $Y + $ht)}]]
@@ -130,6 +149,7 @@ proc emsoma::block {name params} {
             if {[lindex [dict get $shelf $sd] 2] == 0.0} { set Y [snap [dict get $y $sd]] }
             set off $sgap
             dict set shelf $sd [list $Y $wd [expr {$Y + $ht}]]
+            dict set nearc $sd $c
         }
         if {$sd eq "R"} {
             set X [snap [expr {$spw + $off}]]
@@ -145,6 +165,7 @@ proc emsoma::block {name params} {
         identify $inst
         select clear
         lappend placed [list $inst $c $sd $map $xf [expr {$Y - $by0}] $far]
+        if {$far || ([dict exists $c metal4] && [dict get $c metal4])} { set metal4 1 }
         dict set y $sd [expr {max([dict get $y $sd], $Y + $ht + $gap)}]
     }
     set top [expr {max([dict get $y L], [dict get $y R]) - $gap}]
@@ -264,5 +285,5 @@ proc emsoma::block {name params} {
         }
     }
     return [dict create cell $name ports $bports elements $elems rings $rings \
-                dummies $dummies cuts $cuts isolbox $isolbox bbox [bbox_of $name]]
+                dummies $dummies cuts $cuts isolbox $isolbox metal4 $metal4 bbox [bbox_of $name]]
 }

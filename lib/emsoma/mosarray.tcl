@@ -448,6 +448,14 @@ proc emsoma::mosarray {gen name p} {
                                W=[fmt [expr {$gw * $nf}]]u L=[fmt $ls]u ng=$nf m=1]
         }
     }
+    # a rail that no column touches (no dummies, no unit sourced on it: cascode
+    # arrays) still needs its riser, for the ring strap and its port: a short
+    # one below the rows (the port takes the router's Via1)
+    if {![dict exists $vias $rail]} {
+        set ylo_rows 1e9
+        foreach rg $rgeo { set ylo_rows [expr {min($ylo_rows, [dict get $rg lo1])}] }
+        dict set vias $rail [list [snap [expr {$ylo_rows - [rule m1_s_wide] - $m1y}]]]
+    }
     # risers: each net's vias joined; at least the Metal1 minimum area long
     set rmin [expr {[rule m1_area] / [rule m1_riser_w] + [rule grid]}]
     set riser [dict create]

@@ -45,6 +45,7 @@ namespace eval emsoma {
     dict set rules m2_enc_via1    0.05  ;# M2.c1 (Mn.c1 of Vn) Metal2 endcap enclosure of Via1
     # NWell
     dict set rules nw_w           0.62  ;# NW.a   min NWell width
+    dict set rules nw_s_diffnet   1.80  ;# NW.b1  min PWell width between NWell regions of different nets
     dict set rules nw_enc_hvp     0.62  ;# NW.c1  NWell enclosure of P+Activ inside ThickGateOx
     dict set rules nw_hvn_s       0.62  ;# NW.d1  NWell space to N+Activ inside ThickGateOx
     dict set rules nw_enc_hvtap   0.62  ;# NW.e1  NWell enclosure of NWell tie inside ThickGateOx

@@ -1,0 +1,188 @@
+# Layout of the adder (blocks/adder/adder.sch), built from the library and
+# routed by emsoma::block. Every device is a unit of an emsoma::mosarray in a
+# guard ring; matched arrays carry dummies (dstyle rail: one gate on its own
+# diffusion, all on the rail, so LVS drops them); long channels are one finger
+# of series 10 um gates whose inner nodes are plain diffusion (bare 1), and two
+# such units share their source column (the first one flipped).
+#
+#   CV    the V/I converter (vi_converter.sch), one cell placed twice: four
+#         isolated p-wells (iso 1), each a pair of ncv stacks (5u/70u):
+#         WA (M1, M2) bulk A, WB (M3, M4) bulk B, both isolated at VDD;
+#         WVG (M5, M6) bulk VG and WVR (M7, M8) bulk VREF, isolated at VREF
+#   NBS   nbs units' bottom stacks (1u/20u): IB0-9 (the IBIAS termination), NR, NV
+#   NBU   nbu units' bottom stacks (2.5u/50u): GN0-1, S10-17, S20-27; and the
+#         XMN mirror stacks MN_I, MN_O (7.5u/50u)
+#   NC    the nbs and nbu cascodes (2u/2u, 5u/2u), one finger each
+#   NMC   XMN's cascodes (100u/2u each, five units of two 10u fingers)
+#   PB    pbu units' stacks (2u/20u): PR, PS0-1, T10-17, T20-27
+#   PM    pmirror stacks (10u/20u) of XMP and XMD
+#   PC    each PMOS cascode in its own n-well (bulk = its source, as drawn in
+#         pbu.sch and pmirror.sch): one cell for the 19 pbu cascodes (10u/1u),
+#         one for the 4 pmirror cascodes (40u/1u), placed per unit in the
+#         sub-block PCW
+#   PV    MPV (1u/10u), the cascode bias diode
+#   RA RB rppd arrays of 0.5u x 100u segments: RIN1 with R0 interdigitated
+#         (the gain is R0/RIN), RIN2 alone (a chain split over two arrays is
+#         not joined again by LVS: the joint is a named net)
+# Net names follow the flattened schematic (flow/common.tcl sim_to_cdl): a
+# unit XT1[3] of pbu has its inner net m as T13_m; these names on the spine
+# tell LVS the parallel identical units apart.
+
+# ---- the unit lists (schematic instance -> flattened name, drain net) -------
+set adder_nbs {IB0 IBIAS IB1 IBIAS IB2 IBIAS IB3 IBIAS IB4 IBIAS IB5 IBIAS IB6 IBIAS IB7 IBIAS IB8 IBIAS IB9 IBIAS NR GP NV VCP}
+set adder_nbu {GN0 GN GN1 GN S10 VG1 S11 VG1 S12 VG1 S13 VG1 S14 VG1 S15 VG1 S16 VG1 S17 VG1
+               S20 VG2 S21 VG2 S22 VG2 S23 VG2 S24 VG2 S25 VG2 S26 VG2 S27 VG2}
+set adder_pbu {PR GP PS0 GN PS1 GN T10 X1 T11 X1 T12 X1 T13 X1 T14 X1 T15 X1 T16 X1 T17 X1
+               T20 X2 T21 X2 T22 X2 T23 X2 T24 X2 T25 X2 T26 X2 T27 X2}
+
+# Rows of one-finger stack units sharing their source in pairs: 'order' lists
+# unit names; unit dict from 'mk'. Every row holds 'per' units.
+proc adder_pairs {order per mk} {
+    set rows {}; set row {}; set i 0
+    foreach u $order {
+        set d [{*}$mk $u]
+        if {$i % 2 == 0} { dict set d flip 1 }
+        lappend row $d
+        incr i
+        if {[llength $row] == $per} { lappend rows $row; set row {}; set i 0 }
+    }
+    if {[llength $row]} { lappend rows $row }
+    return $rows
+}
+
+case adder {
+    # isolation of the converters' wells (a planted fault draws them on the substrate)
+    set cv_iso 1
+    set opts {bare 1 dstyle rail dummies 1 ring 1 uf 1}
+
+    # ---- the V/I converter: four wells -------------------------------------
+    set wells {
+        WA  A    VDD  {{dev M1 d O1 g X s A flip 1} {dev M2 d X g X s C}}    {A O1 X C}
+        WB  B    VDD  {{dev M3 d X g X s D flip 1} {dev M4 d O4 g X s B}}    {B X D O4}
+        WVG VG   VREF {{dev M5 d A g B s VG flip 1} {dev M6 d C g B s VG}}   {VG A B C}
+        WVR VREF VREF {{dev M7 d D g A s VREF flip 1} {dev M8 d B g A s VREF}} {VREF D A B}
+    }
+    set cv {}
+    foreach {wn bulk isonet units ports} $wells {
+        set p [dict merge $opts [dict create type n w 5.0 l 70.0 rows [list $units]]]
+        if {$cv_iso} {
+            dict set p rail $bulk; dict set p bulk $bulk; dict set p iso 1; dict set p iso_net $isonet
+            dict set p ports $ports
+            set map {}
+            foreach n [concat $ports $isonet] { dict set map $n $n }
+        } else {
+            # wells on the substrate: bulk and ring on VSS (the body effect returns)
+            set ports [concat [lsearch -all -inline -not -exact $ports $bulk] VSS]
+            if {$bulk ni $ports} { set ports [linsert $ports 0 $bulk] }
+            dict set p rail VSS; dict set p bulk VSS; dict set p ports $ports
+            set map {}
+            foreach n $ports { dict set map $n $n }
+        }
+        dict set cv $wn [list [emsoma::mosarray adder adder_cv_[string tolower $wn] $p] $map]
+    }
+    set cvports [expr {$cv_iso ? {VDD X VG VREF O1 O4} : {VSS X VG VREF O1 O4}}]
+    set cvi {}
+    foreach {wn side} {WA R WB R WVG R WVR R} {
+        lassign [dict get $cv $wn] c map
+        lappend cvi [list $wn $c $side $map]
+    }
+    set cvc [emsoma::block adder_cv [list ports $cvports pitch 0.55 insts $cvi]]
+
+    # ---- NMOS stacks -------------------------------------------------------------
+    proc nbs_u {u} { return [list dev $u d ${u}_m g IBIAS s VSS] }
+    set nbs [emsoma::mosarray adder adder_nbs [dict merge $opts [dict create type n w 1.0 l 20.0 \
+        rows [adder_pairs {IB0 IB1 IB2 NR IB3 IB4 IB5 IB6 NV IB7 IB8 IB9} 6 nbs_u] \
+        rail VSS bulk VSS ports [concat [lmap {u d} $::adder_nbs {set u ${u}_m}] IBIAS VSS]]]]
+    proc nbu_u {u} { return [list dev $u d ${u}_m g GN s VSS] }
+    set rows [adder_pairs {S10 S20 S11 S21 GN0 S12 S22 S13 S23 S14 S24 S15 S25 GN1 S16 S26 S17 S27} 3 nbu_u]
+    lappend rows [list [dict create dev MN_I d MN_mi g ND s VSS w 7.5 flip 1] [dict create dev MN_O d MN_mo g ND s VSS w 7.5]]
+    set nbu [emsoma::mosarray adder adder_nbu [dict merge $opts [dict create type n w 2.5 l 50.0 rows $rows \
+        rail VSS bulk VSS ports [concat [lmap {u d} $::adder_nbu {set u ${u}_m}] MN_mi MN_mo GN ND VSS]]]]
+    # cascodes: drain shared in pairs (the second of a pair flipped); no dummies (no ratio rests on them)
+    set rows {}
+    foreach {list w g per} [list $::adder_nbs 2.0 IBIAS 6 $::adder_nbu 5.0 GN 6] {
+        set row {}; set i 0
+        foreach {u d} $list {
+            set x [dict create dev ${u}C d $d g $g s ${u}_m w $w]
+            if {$i % 2} { dict set x flip 1 }
+            lappend row $x
+            incr i
+            if {[llength $row] == $per} { lappend rows $row; set row {}; set i 0 }
+        }
+        if {[llength $row]} { lappend rows $row }
+    }
+    set ncports {IBIAS GP VCP GN VG1 VG2 VSS}
+    foreach {u d} [concat $::adder_nbs $::adder_nbu] { lappend ncports ${u}_m }
+    set nc [emsoma::mosarray adder adder_nc [dict merge $opts [dict create type n w 5.0 l 2.0 rows $rows \
+        dummies 0 rail VSS bulk VSS ports $ncports]]]
+    set mci {}; set mco {}
+    for {set k 0} {$k < 5} {incr k} {
+        lappend mci [dict create dev MCI d ND g ND s MN_mi]
+        lappend mco [dict create dev MCO d VOUT g ND s MN_mo]
+    }
+    set nmc [emsoma::mosarray adder adder_nmc [dict create type n w 10.0 l 2.0 uf 2 rows [list [concat $mci $mco]] \
+        dummies 0 ring 1 rail VSS bulk VSS ports {ND VOUT MN_mi MN_mo VSS}]]
+
+    # ---- PMOS stacks ---------------------------------------------------------------
+    proc pbu_u {u} { return [list dev $u d ${u}_m g GP s VDD] }
+    set pb [emsoma::mosarray adder adder_pb [dict merge $opts [dict create type p w 2.0 l 20.0 \
+        rows [adder_pairs {T10 T20 T11 T21 T12 T22 PR T13 T23 T14 T24 PS0 T15 T25 T16 T26 PS1 T17 T27} 5 pbu_u] \
+        rail VDD bulk VDD ports [concat [lmap {u d} $::adder_pbu {set u ${u}_m}] GP VDD]]]]
+    set pm [emsoma::mosarray adder adder_pm [dict merge $opts [dict create type p w 10.0 l 20.0 \
+        rows [list [list {dev MP_I d MP_mi g SUMP s VDD flip 1} {dev MP_O d MP_mo g SUMP s VDD} \
+                         {dev MD_I d MD_mi g O1 s VDD flip 1} {dev MD_O d MD_mo g O1 s VDD}]] \
+        rail VDD bulk VDD ports {MP_mi MP_mo MD_mi MD_mo SUMP O1 VDD}]]]
+    set pv [emsoma::mosarray adder adder_pv [dict create type p w 1.0 l 10.0 uf 1 \
+        rows {{{dev MPV d VCP g VCP s VDD}}} dummies 0 ring 1 rail VDD bulk VDD ports {VCP VDD}]]
+    # cascodes in their own n-wells (bulk = source M): one cell per size
+    set pcu [emsoma::mosarray adder adder_pcu [dict create type p w 5.0 l 1.0 uf 2 \
+        rows {{{dev C d D g VC s M}}} dummies 0 ring 1 rail M bulk M ports {M D VC}]]
+    set pcm [emsoma::mosarray adder adder_pcm [dict create type p w 10.0 l 1.0 uf 4 \
+        rows {{{dev C d D g VC s M}}} dummies 0 ring 1 rail M bulk M ports {M D VC}]]
+    # one cell serves many units: its own port labels (M, D, VC) would join
+    # every unit's net names ('M,T16_m'), and LVS could no longer tell the
+    # units apart by name; the parent's labels name the nets
+    foreach cl {adder_pcu adder_pcu_core adder_pcm adder_pcm_core} {
+        load $cl -silent; select top cell; erase labels
+    }
+    set pci {}; set k 0
+    set sides {L L+ R R+}
+    foreach {u d} $::adder_pbu {
+        lappend pci [list ${u}C $pcu [lindex $sides [expr {$k % 4}]] [list M ${u}_m D $d VC VCP]]
+        incr k
+    }
+    foreach {u m d} {MPI MP_mi SUMP MPO MP_mo VOUT MDI MD_mi O1 MDO MD_mo ND} {
+        lappend pci [list $u $pcm [lindex $sides [expr {$k % 4}]] [list M $m D $d VC VCP]]
+        incr k
+    }
+    set pcports {VCP}
+    foreach i $pci { dict for {a n} [lindex $i 3] { if {$n ni $pcports} { lappend pcports $n } } }
+    set pcw [emsoma::block adder_pcw [list ports $pcports gap 2.0 pitch 0.55 insts $pci]]
+
+    # ---- resistors ---------------------------------------------------------------------
+    set ra [emsoma::rarray adder_ra {w 0.5 l 100 space 0.40 res {{RIN1 152} {R0 57}} pattern id dummies 1 ring 1 sub VSS}]
+    set rb [emsoma::rarray adder_rb {w 0.5 l 100 space 0.40 res {{RIN2 152}} pattern id dummies 1 ring 1 sub VSS}]
+
+    # ---- the block -----------------------------------------------------------------------
+    set map_pcw {}; foreach n $pcports { dict set map_pcw $n $n }
+    set map_nc {}; foreach n $ncports { dict set map_nc $n $n }
+    set map_nbs {}; foreach n [dict get $nbs ports] { dict set map_nbs $n $n }
+    set map_nbu {}; foreach n [dict get $nbu ports] { dict set map_nbu $n $n }
+    set map_pb {}; foreach n [dict get $pb ports] { dict set map_pb $n $n }
+    set cvmap1 [dict create X X1 VG VG1 VREF VREF O1 O1 O4 SUMP]
+    set cvmap2 [dict create X X2 VG VG2 VREF VREF O1 O1 O4 SUMP]
+    foreach m {cvmap1 cvmap2} { dict set $m [expr {$cv_iso ? "VDD" : "VSS"}] [expr {$cv_iso ? "VDD" : "VSS"}] }
+    emsoma::block adder [list ports {VDD VSS VIN1 VIN2 VREF VOUT IBIAS} pitch 0.55 insts [list \
+        [list RA  $ra  L  {RIN1_A VIN1 RIN1_B VG1 R0_A VOUT R0_B VREF VSS VSS}] \
+        [list RB  $rb  L  {RIN2_A VIN2 RIN2_B VG2 VSS VSS}] \
+        [list PCW $pcw L  $map_pcw] \
+        [list PV  $pv  L  {VCP VCP VDD VDD}] \
+        [list CV1 $cvc R  $cvmap1] \
+        [list CV2 $cvc R  $cvmap2] \
+        [list NBU $nbu R  $map_nbu] \
+        [list NBS $nbs R  $map_nbs] \
+        [list PB  $pb  R  $map_pb] \
+        [list PM  $pm  R  {MP_mi MP_mi MP_mo MP_mo MD_mi MD_mi MD_mo MD_mo SUMP SUMP O1 O1 VDD VDD}] \
+        [list NC  $nc  R  $map_nc] \
+        [list NMC $nmc R+ {ND ND VOUT VOUT MN_mi MN_mi MN_mo MN_mo VSS VSS}] ]]
+}
