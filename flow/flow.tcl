@@ -68,7 +68,8 @@ proc cmd_units {} {
             append deps " [dict get $u faults] \$(BUILD)/units/$cell/layout/$cell.gds"
         }
         set sch [schematic_of $cell]
-        if {$sch ne {}} { append deps " $sch" }
+        # the cell's schematic and the ones it places (its folder's)
+        if {$sch ne {}} { append deps " [join [lsort [glob -directory [file dirname $sch] *.sch]]]" }
         append mk "$gds: $deps\n\t\$(FLOW) draw $id\n"
         append mk "\$(BUILD)/results/$id.lvs.tsv: $gds\n\t\$(FLOW) lvs $id\n"
         append mk "\$(BUILD)/results/$id.structure.tsv: $gds \$(FLOW_DIR)/structure_check.py\n\t\$(FLOW) structure $id\n"
@@ -188,6 +189,20 @@ proc cmd_pex {u} {
         die "pex of $u: $n"
     }
     if {$n} { puts "pex: $u: $n rppd body node(s) merged into their heads" }
+    # a subcell's substrate seen from its parent: Magic names it PATH/0 when the
+    # subcell has no substrate contact of its own (a core under nBuLay and its
+    # p-well), and it stays a floating node that parasitic capacitors (some
+    # negative: Magic's hierarchical corrections) tie to every net around it;
+    # it is the substrate, node 0 (measured on the adder: a floating 'CV2/WVR/
+    # core/0' coupled VDD, VREF and the converter nodes and halved the bandwidth)
+    set k [pex_subnode $out/$cell.spice]
+    if {$k} { puts "pex: $u: $k substrate reference(s) PATH/0 tied to node 0" }
+    # gate area counted as poly over field: the kit's extract section puts the
+    # fet types in 'allpoly', so every gate gets 87.4 aF/um2 of area
+    # capacitance to the bulk under it, on top of the model's own gate
+    # capacitance; it is taken off the gate-to-bulk capacitors
+    lassign [pex_gatecap $out/$cell.spice] k c
+    if {$k} { puts "pex: $u: gate-area capacitance of $k device(s) removed ([format %.1f $c] fF)" }
     # isolated p-wells: Magic extracts no junction of a well; the kit's isolbox
     # model (cornerDIO.lib) with the drawn areas goes into the well's cell
     set isol [file join [unit_dir $u] layout $cell.isolbox]
@@ -202,6 +217,88 @@ proc cmd_pex {u} {
         file mkdir $pub
         file copy -force $out/$cell.spice $pub/$cell.spice
     }
+}
+
+# Nodes PATH/0 (a subcell's substrate node seen from above) tied to node 0 by
+# a 0 V source in each subcircuit that holds them as its own nodes (renaming
+# them would put 0 twice on port lists). Returns the number of nodes tied.
+proc pex_subnode {spice} {
+    set n 0; set out {}; set ports {}; set seen {}
+    foreach l [split [readfile $spice] \n] {
+        set t [regexp -all -inline {\S+} $l]
+        set kw [string tolower [lindex $t 0]]
+        if {$kw eq ".subckt"} { set ports [lrange $t 2 end]; set seen {} }
+        if {$kw eq ".ends"} {
+            foreach w $seen { lappend out "Vsubref[incr n] $w 0 0" }
+            set seen {}
+        } elseif {$kw ne ".subckt" && [string index $kw 0] ne "*"} {
+            foreach w $t {
+                if {[string match */0 $w] && $w ni $ports && $w ni $seen} { lappend seen $w }
+            }
+        }
+        lappend out $l
+    }
+    if {$n} { writefile $spice [join $out \n] }
+    return $n
+}
+
+# Per subcircuit: for each MOS device 'X.. d g s b sg13_hv_?mos .. w= l=' the
+# Magic areacap of poly (87.433 aF/um2, ihp-sg13g2-extract.tech
+# 'defaultareacap allpoly active', allpoly = allpolynonfet + allfets) times
+# w*l comes off the capacitors between g and b of that subcircuit (largest
+# first, none below zero). Returns {devices femtofarads}.
+proc pex_gatecap {spice} {
+    set ca 87.433e-18   ;# F/um2
+    set lines [split [readfile $spice] \n]
+    # joined continuation lines are not expected from ext2spice here; refuse them
+    foreach l $lines { if {[string index $l 0] eq "+"} { die "pex_gatecap: continuation lines in $spice" } }
+    set out {}; set cur {}; set n 0; set total 0.0
+    set i 0; set start -1
+    foreach l $lines {
+        set t [regexp -all -inline {\S+} $l]
+        set kw [string tolower [lindex $t 0]]
+        if {$kw eq ".subckt"} { set start [llength $out]; set want [dict create] }
+        if {$kw eq ".ends" && $start >= 0} {
+            # take 'want' off the g-b capacitors collected in out[start..]
+            dict for {key a} $want {
+                lassign $key g b
+                set idx {}
+                for {set j $start} {$j < [llength $out]} {incr j} {
+                    set u [regexp -all -inline {\S+} [lindex $out $j]]
+                    if {[string match -nocase c* [lindex $u 0]] && [llength $u] == 4 &&
+                        (([lindex $u 1] eq $g && [lindex $u 2] eq $b) || ([lindex $u 1] eq $b && [lindex $u 2] eq $g))} {
+                        lappend idx [list $j [si_value [lindex $u 3]]]
+                    }
+                }
+                foreach jc [lsort -real -decreasing -index 1 $idx] {
+                    if {$a <= 0} break
+                    lassign $jc j c
+                    set d [expr {min($a, $c)}]
+                    set a [expr {$a - $d}]
+                    set total [expr {$total + $d}]
+                    set u [regexp -all -inline {\S+} [lindex $out $j]]
+                    lset out $j "[join [lrange $u 0 2]] [format %.6gf [expr {($c - $d) * 1e15}]]"
+                }
+            }
+            set start -1
+        }
+        if {$start >= 0 && [llength $t] >= 6 && [string match -nocase x* $kw] &&
+            [regexp -nocase {^sg13_hv_[np]mos$} [lindex $t 5]] &&
+            [regexp {\mw=(\S+)} $l -> w] && [regexp {\ml=(\S+)} $l -> ll]} {
+            set area [expr {[si_value $w] * [si_value $ll] * 1e12}]
+            set key [list [lindex $t 2] [lindex $t 4]]
+            dict set want $key [expr {([dict exists $want $key] ? [dict get $want $key] : 0.0) + $area * $ca}]
+            incr n
+        }
+        lappend out $l
+    }
+    writefile $spice [join $out \n]
+    return [list $n [expr {$total * 1e15}]]
+}
+proc si_value {v} {
+    if {![regexp -nocase {^([-+0-9.eE]+)([a-z]*)$} $v -> m u]} { die "pex: cannot read value '$v'" }
+    set f [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 a 1e-18 k 1e3} [string tolower [string index $u 0]]]
+    return [expr {$m * $f}]
 }
 
 # Add one isolbox call per isolated well (CELL.isolbox lines: cell, outer and

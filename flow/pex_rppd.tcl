@@ -7,8 +7,9 @@
 # with wrong values. The body is the resistor itself, so its node is merged
 # into the resistor's first head (the R1 pin): the body's coupling capacitance
 # lands on that head (a lumped, one-sided placement of a distributed
-# capacitance; its area capacitance to the bulk is in the kit's model
-# already, as ca/cp of r3_cmc).
+# capacitance). Its capacitance to the resistor's own bulk (the substrate) is
+# in the kit's model already (ca/cp of r3_cmc), so Magic's copy of it is
+# dropped before the merge (drop_caps); until issue 5 it was counted twice.
 #
 # The .ext file of each cell names the body of every rppd device
 # ('device rsubckt rppd ... "SUB" "BODY" .. "R1" .. "R2" ..'). A body that the
@@ -124,9 +125,27 @@ proc pex_rppd::bodies {extfile} {
         set q [regexp -all -inline {"[^"]*"} $l]
         if {[llength $q] < 4} { error "pex_rppd: unexpected device line in $extfile: $l" }
         lassign [lmap v $q {string trim $v \"}] sub body r1 r2
-        lappend out $body $r1
+        lappend out $body $r1 $sub
     }
     return $out
+}
+
+# Drop the capacitors between nodes x and y of subcircuit s. Used for a
+# body's capacitance to its own bulk: the kit's rppd model holds it already
+# (r3_cmc ca/cp: 9.6 fF for a 0.5 x 100 um segment, measured), and Magic's
+# 7.8 fF on the body node came on top of it (measured on the adder: the
+# input RC lines carried about twice their capacitance in the extraction).
+proc pex_rppd::drop_caps {s x y} {
+    variable subs
+    lassign $subs($s) ports lines
+    set new {}
+    foreach l $lines {
+        set t [regexp -all -inline {\S+} $l]
+        if {[string match -nocase c* [lindex $t 0]] &&
+            (([lindex $t 1] eq $x && [lindex $t 2] eq $y) || ([lindex $t 1] eq $y && [lindex $t 2] eq $x))} continue
+        lappend new $l
+    }
+    set subs($s) [list $ports $new]
 }
 
 proc pex_rppd::fix {spice extdir} {
@@ -137,7 +156,8 @@ proc pex_rppd::fix {spice extdir} {
     foreach s $order {
         set ext [file join $extdir $s.ext]
         if {![file exists $ext]} continue
-        foreach {body r1} [bodies $ext] {
+        foreach {body r1 sub} [bodies $ext] {
+            drop_caps $s $body $sub
             merge $s $body $r1
             lappend bodyset $s $body
             incr n

@@ -6,9 +6,17 @@
 # such units share their source column (the first one flipped).
 #
 #   CV    the V/I converter (vi_converter.sch), one cell placed twice: four
-#         isolated p-wells (iso 1), each a pair of ncv stacks (5u/70u):
-#         WA (M1, M2) bulk A, WB (M3, M4) bulk B, both isolated at VDD;
-#         WVG (M5, M6) bulk VG and WVR (M7, M8) bulk VREF, isolated at VREF
+#         isolated p-wells (iso 1), each a pair of ncv stacks (5u/70u) one
+#         above the other: WA (M1, M2) bulk A, WB (M3, M4) bulk B, both
+#         isolated at VDD; WVG (M5, M6) bulk VG and WVR (M7, M8) bulk VREF,
+#         isolated at VREF. The wells carry no dummies: a well's p-well to
+#         n-well junction (0.61 fF/um2) sits on the high-impedance nodes A, B
+#         (to VDD: PSRR at 10 kHz) and VG (to VREF: the converter loop's
+#         settling), so its area is a design figure. With the pair in one row
+#         and rail dummies the hole was 1830 um2 (1.36 pF: settling 67 us at
+#         ff, PSRR 10 kHz 23.9 dB, measured on the schematic with the drawn
+#         sizes); two rows without dummies give 1262 um2. The stacks are one
+#         finger of seven 10 um gates: the row ends touch one gate of seventy.
 #   NBS   nbs units' bottom stacks (1u/20u): IB0-9 (the IBIAS termination), NR, NV
 #   NBU   nbu units' bottom stacks (2.5u/50u): GN0-1, S10-17, S20-27; and the
 #         XMN mirror stacks MN_I, MN_O (7.5u/50u)
@@ -21,9 +29,11 @@
 #         one for the 4 pmirror cascodes (40u/1u), placed per unit in the
 #         sub-block PCW
 #   PV    MPV (1u/10u), the cascode bias diode
-#   RA RB rppd arrays of 0.5u x 100u segments: RIN1 with R0 interdigitated
-#         (the gain is R0/RIN), RIN2 alone (a chain split over two arrays is
-#         not joined again by LVS: the joint is a named net)
+#   RA RB RC  rppd arrays of 0.5u x 100u segments: RIN1, RIN2 and R0 each in
+#         its own array. R0 interdigitated with RIN1 (first drawn so, for the
+#         gain ratio) coupled the input line into the output resistor: 6 fF
+#         between neighbouring bodies, the extraction's bandwidth fell from
+#         62 to 42 kHz (measured); the arrays are apart now
 # Net names follow the flattened schematic (flow/common.tcl sim_to_cdl): a
 # unit XT1[3] of pbu has its inner net m as T13_m; these names on the spine
 # tell LVS the parallel identical units apart.
@@ -56,15 +66,23 @@ case adder {
     set opts {bare 1 dstyle rail dummies 1 ring 1 uf 1}
 
     # ---- the V/I converter: four wells -------------------------------------
+    # one stack per row (the two devices of a pair one above the other, same x
+    # extent), no dummies: see the note on the wells' size above. Riser order:
+    # the outputs O1, O4 (at the PMOS mirrors' gates, they carry the supply's
+    # ripple) not beside the gate riser X. Row order and flip: the upper
+    # row's farther column track runs beside the lower row's gate track, so
+    # that track is the gate's own net or a quiet one (X beside X in WA and
+    # WB, VG beside B, VREF beside A), never a high-impedance drain: O4 beside
+    # X coupled 16.5 fF, C beside B 20 fF (measured)
     set wells {
-        WA  A    VDD  {{dev M1 d O1 g X s A flip 1} {dev M2 d X g X s C}}    {A O1 X C}
-        WB  B    VDD  {{dev M3 d X g X s D flip 1} {dev M4 d O4 g X s B}}    {B X D O4}
-        WVG VG   VREF {{dev M5 d A g B s VG flip 1} {dev M6 d C g B s VG}}   {VG A B C}
-        WVR VREF VREF {{dev M7 d D g A s VREF flip 1} {dev M8 d B g A s VREF}} {VREF D A B}
+        WA  A    VDD  {{{dev M1 d O1 g X s A}} {{dev M2 d X g X s C}}}    {A X C O1}
+        WB  B    VDD  {{{dev M4 d O4 g X s B}} {{dev M3 d X g X s D}}}    {B X D O4}
+        WVG VG   VREF {{{dev M5 d A g B s VG}} {{dev M6 d C g B s VG flip 1}}}   {VG A B C}
+        WVR VREF VREF {{{dev M7 d D g A s VREF}} {{dev M8 d B g A s VREF flip 1}}} {VREF D A B}
     }
     set cv {}
-    foreach {wn bulk isonet units ports} $wells {
-        set p [dict merge $opts [dict create type n w 5.0 l 70.0 rows [list $units]]]
+    foreach {wn bulk isonet rows ports} $wells {
+        set p [dict merge $opts [dict create type n w 5.0 l 70.0 rows $rows dummies 0]]
         if {$cv_iso} {
             dict set p rail $bulk; dict set p bulk $bulk; dict set p iso 1; dict set p iso_net $isonet
             dict set p ports $ports
@@ -86,7 +104,8 @@ case adder {
         lassign [dict get $cv $wn] c map
         lappend cvi [list $wn $c $side $map]
     }
-    set cvc [emsoma::block adder_cv [list ports $cvports pitch 0.55 insts $cvi]]
+    set cvo {X - VG - A - B - C - D - O1 - O4 - VREF VDD VSS}
+    set cvc [emsoma::block adder_cv [list ports $cvports pitch 0.55 order [list L $cvo R $cvo] insts $cvi]]
 
     # ---- NMOS stacks -------------------------------------------------------------
     proc nbs_u {u} { return [list dev $u d ${u}_m g IBIAS s VSS] }
@@ -157,11 +176,17 @@ case adder {
     }
     set pcports {VCP}
     foreach i $pci { dict for {a n} [lindex $i 3] { if {$n ni $pcports} { lappend pcports $n } } }
-    set pcw [emsoma::block adder_pcw [list ports $pcports gap 2.0 pitch 0.55 insts $pci]]
+    # spine columns of the high-impedance nets apart from each other and from
+    # the nets that carry the supply's ripple (the PMOS bias and cascode nodes):
+    # adjacent columns coupled T10_m to X1 by 92 fF and VCP to VG2 by 50 fF,
+    # PSRR at 10 kHz fell to 22.9 dB on the extraction (measured)
+    set ord {- X1 - X2 - VOUT - SUMP - O1 - ND -}
+    set pcw [emsoma::block adder_pcw [list ports $pcports gap 2.0 pitch 0.55 order [list L $ord R $ord] insts $pci]]
 
     # ---- resistors ---------------------------------------------------------------------
-    set ra [emsoma::rarray adder_ra {w 0.5 l 100 space 0.40 res {{RIN1 152} {R0 57}} pattern id dummies 1 ring 1 sub VSS}]
+    set ra [emsoma::rarray adder_ra {w 0.5 l 100 space 0.40 res {{RIN1 152}} pattern id dummies 1 ring 1 sub VSS}]
     set rb [emsoma::rarray adder_rb {w 0.5 l 100 space 0.40 res {{RIN2 152}} pattern id dummies 1 ring 1 sub VSS}]
+    set rc [emsoma::rarray adder_rc {w 0.5 l 100 space 0.40 res {{R0 57}} pattern id dummies 1 ring 1 sub VSS}]
 
     # ---- the block -----------------------------------------------------------------------
     set map_pcw {}; foreach n $pcports { dict set map_pcw $n $n }
@@ -172,9 +197,24 @@ case adder {
     set cvmap1 [dict create X X1 VG VG1 VREF VREF O1 O1 O4 SUMP]
     set cvmap2 [dict create X X2 VG VG2 VREF VREF O1 O1 O4 SUMP]
     foreach m {cvmap1 cvmap2} { dict set $m [expr {$cv_iso ? "VDD" : "VSS"}] [expr {$cv_iso ? "VDD" : "VSS"}] }
-    emsoma::block adder [list ports {VDD VSS VIN1 VIN2 VREF VOUT IBIAS} pitch 0.55 insts [list \
-        [list RA  $ra  L  {RIN1_A VIN1 RIN1_B VG1 R0_A VOUT R0_B VREF VSS VSS}] \
-        [list RB  $rb  L  {RIN2_A VIN2 RIN2_B VG2 VSS VSS}] \
+    set ordl {VIN1 VSS VIN2 - VG1 - - VG2 - X1 - - X2 - VOUT - SUMP - O1 - ND -}
+    set ordr {X1 - - X2 - VG1 - - VG2 - VOUT - VREF VSS IBIAS}
+    foreach {u d} [concat $::adder_nbs $::adder_nbu] { lappend ordr ${u}_m }
+    lappend ordr GN ND MN_mi MN_mo - O1 - SUMP -
+    # The floorplan and the column orders are chosen for the extraction's
+    # PSRR at 10 kHz, the tightest row. The supply's ripple rides on the PMOS
+    # bias nets (GP, VCP, the cascodes' sources T*_m, PR_m, PS*_m): their
+    # capacitance to quiet nets and to ground turns it into current into X and
+    # into the sinks (GN). Measured on the extraction: 30.1 dB at tt with no
+    # parasitic capacitor, 27.7 dB with those to ground only; more compact
+    # floorplans (0.150-0.251 mm2, also one with a 1.1 um column pitch) gave
+    # 20.6-24.9 dB against 25. The converters sit one above the other near the
+    # spine (beside each other, the far one's Metal4 stubs crossed the near
+    # one: 20.6 dB).
+    emsoma::block adder [list ports {VDD VSS VIN1 VIN2 VREF VOUT IBIAS} pitch 0.55 \
+        order [list L $ordl R $ordr] insts [list \
+        [list RA  $ra  L  {RIN1_A VIN1 RIN1_B VG1 VSS VSS}] \
+        [list RB  $rb  L+ {RIN2_A VIN2 RIN2_B VG2 VSS VSS}] \
         [list PCW $pcw L  $map_pcw] \
         [list PV  $pv  L  {VCP VCP VDD VDD}] \
         [list CV1 $cvc R  $cvmap1] \
@@ -183,6 +223,7 @@ case adder {
         [list NBS $nbs R  $map_nbs] \
         [list PB  $pb  R  $map_pb] \
         [list PM  $pm  R  {MP_mi MP_mi MP_mo MP_mo MD_mi MD_mi MD_mo MD_mo SUMP SUMP O1 O1 VDD VDD}] \
+        [list RC  $rc  R+ {R0_A VOUT R0_B VREF VSS VSS}] \
         [list NC  $nc  R  $map_nc] \
         [list NMC $nmc R+ {ND ND VOUT VOUT MN_mi MN_mi MN_mo MN_mo VSS VSS}] ]]
 }

@@ -57,19 +57,19 @@ C {lab_pin.sym} 1030 -100 0 1 {name=l29 sig_type=std_logic lab=B}
 C {lab_pin.sym} 870 -100 0 0 {name=l30 sig_type=std_logic lab=A}
 C {lab_pin.sym} 1030 -60 0 1 {name=l31 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1030 -80 0 1 {name=l32 sig_type=std_logic lab=VREF}
-C {sg13g2_pr/isolbox.sym} 200 200 0 0 {name=DW1 model=isolbox l=186.955u w=14.21u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 200 200 0 0 {name=DW1 model=isolbox l=80.475u w=18.85u spiceprefix=X}
 C {lab_pin.sym} 200 140 0 0 {name=l33 sig_type=std_logic lab=A}
 C {lab_pin.sym} 200 200 0 0 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 200 260 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/isolbox.sym} 450 200 0 0 {name=DW2 model=isolbox l=186.955u w=14.355u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 450 200 0 0 {name=DW2 model=isolbox l=80.475u w=18.85u spiceprefix=X}
 C {lab_pin.sym} 450 140 0 0 {name=l36 sig_type=std_logic lab=B}
 C {lab_pin.sym} 450 200 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 450 260 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/isolbox.sym} 700 200 0 0 {name=DW3 model=isolbox l=175.555u w=13.905u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 700 200 0 0 {name=DW3 model=isolbox l=80.475u w=18.85u spiceprefix=X}
 C {lab_pin.sym} 700 140 0 0 {name=l39 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 700 200 0 0 {name=l40 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 700 260 0 0 {name=l41 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/isolbox.sym} 950 200 0 0 {name=DW4 model=isolbox l=175.555u w=13.905u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 950 200 0 0 {name=DW4 model=isolbox l=80.475u w=18.85u spiceprefix=X}
 C {lab_pin.sym} 950 140 0 0 {name=l42 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 950 200 0 0 {name=l43 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 950 260 0 0 {name=l44 sig_type=std_logic lab=VSS}

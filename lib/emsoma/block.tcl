@@ -15,6 +15,9 @@
 # right-half columns, so an L stub (ends in the left half) and an R stub (ends
 # in the right half) never overlap, and stubs of one side are at distinct
 # heights (stacked instances, ports 0.45 um apart or more inside one).
+# Column order: 'order {L {..} R {..}}' puts the listed nets first on a side,
+# '-' for an empty column (spacing for a sensitive net: parallel columns
+# 0.25 um apart along a few hundred um couple 40-90 fF, measured on the adder).
 # A block is itself an instance for a parent block: its ports are the tops of
 # its spine columns, at staggered heights above everything else.
 #
@@ -32,7 +35,7 @@
 namespace eval emsoma {}
 
 proc emsoma::block_check {params} {
-    set defs [dict create insts {} ports {} gap {} pitch {}]
+    set defs [dict create insts {} ports {} gap {} pitch {} order {}]
     need_keys block $params $defs
     set p [dict merge $defs $params]
     if {![llength [dict get $p insts]]} { fail block usage "insts is empty" }
@@ -113,12 +116,25 @@ proc emsoma::block {name params} {
         }
     }
     foreach n $nets { if {![dict exists $sides $n]} { fail block usage "block port $n reaches no instance port" } }
-    # columns: left half (nets used by L instances), then right half
+    # columns: left half (nets used by L instances), then right half; per
+    # side, the nets of 'order' first in that order ('-' leaves a column
+    # empty: a sensitive net kept off its neighbours), then the others
     set col [dict create]
     set k 1
-    foreach n $nets { if {"L" in [dict get $sides $n]} { dict set col $n L [snap [expr {$k * $pitch}]]; incr k } }
-    incr k
-    foreach n $nets { if {"R" in [dict get $sides $n]} { dict set col $n R [snap [expr {$k * $pitch}]]; incr k } }
+    foreach sd {L R} {
+        set seq {}
+        if {[dict exists $p order $sd]} {
+            foreach n [dict get $p order $sd] {
+                if {$n eq "-" || ([dict exists $sides $n] && $sd in [dict get $sides $n])} { lappend seq $n }
+            }
+        }
+        foreach n $nets { if {$sd in [dict get $sides $n] && $n ni $seq} { lappend seq $n } }
+        foreach n $seq {
+            if {$n ne "-"} { dict set col $n $sd [snap [expr {$k * $pitch}]] }
+            incr k
+        }
+        if {$sd eq "L"} { incr k }
+    }
     set spw [expr {$k * $pitch}]
 
     cell_begin $name

@@ -12,6 +12,7 @@ proc emsoma::guardring_defaults {} {
         width 0.40  ;# ring Activ width, um (>= tap_w_min for TGO.f)
         gap   0.62  ;# clearance from the enclosed cell's bbox, um (NW.f1 for p rings)
         net   B     ;# net (port) name of the ring
+        nwell 1     ;# p ring: 1 if the enclosed cell may hold n-well (gap >= NW.f1); 0: NMOS only, as in an isolated p-well (gap >= M1.e, the ring's Metal1 to the cell's)
     }
 }
 
@@ -22,8 +23,15 @@ proc emsoma::guardring_check {params} {
     dict with p {
         check_enum guardring type $type {n p}
         check_len guardring width $width [rule tap_w_min] 20 TGO.f
-        set gmin [expr {$type eq "p" ? [rule nw_hvptap_s] : [rule act_s]}]
-        check_len guardring gap $gap $gmin 100 [expr {$type eq "p" ? "NW.f1" : "Act.b"}]
+        check_enum guardring nwell $nwell {0 1}
+        if {$type eq "p" && $nwell} {
+            set gmin [rule nw_hvptap_s]; set grule NW.f1
+        } elseif {$type eq "p"} {
+            set gmin [rule m1_s_wide]; set grule M1.e
+        } else {
+            set gmin [rule act_s]; set grule Act.b
+        }
+        check_len guardring gap $gap $gmin 100 $grule
         if {![regexp {^[A-Za-z_][A-Za-z0-9_!]*$} $net]} { fail guardring usage "net = '$net' is not a net name" }
     }
     return $p

@@ -158,6 +158,7 @@ proc emsoma::net_rank {dev net devnets ns} {
 #                 bulk) sits in an isolated p-well: nBuLay under an n-well
 #                 ring (emsoma::iso_well) on net iso_net (a port; joined by
 #                 Metal2 to the riser when the array has that net already).
+#                 The p ring sits iso_ring_gap from the array (no n-well inside).
 #                 The contract's 'isolbox' lists the well (cell, outer and
 #                 inner boxes, nets s = rail, i = iso_net) for the kit's LVS
 #                 device isolbox (flow/gds_fix.py draws its recognition layer)
@@ -507,6 +508,15 @@ proc emsoma::mosarray {gen name p} {
         set e [rule nw_enc_hvp]
         paint nwell [expr {$bx0 - $e}] [expr {$by0 - $e}] [expr {$bx1 + $e}] [expr {$by1 + $e}]
     }
+    # isolated p-well (iso 1): Magic extracts every cell on its own, so the
+    # core holds its p-well over nBuLay too (else its NMOS get the substrate
+    # as bulk: measured, the body effect came back in the extraction); the
+    # ring cell's well and nBuLay cover it (KLayout merges them)
+    if {$iso} {
+        lassign [bbox_of $core] bx0 by0 bx1 by1
+        paint dnwell $bx0 $by0 $bx1 $by1
+        paint pwell $bx0 $by0 $bx1 $by1
+    }
     # ports on the risers, in order, each centred on the net's lowest Via1 (a
     # block router lands its own Via1 on the port: it must coincide with the
     # riser's via, a partly overlapping cut merges into an illegal V1.a shape)
@@ -526,6 +536,9 @@ proc emsoma::mosarray {gen name p} {
         # devices, so the ring needs only Act.b from it; p ring: NW.f1 default
         set rp [dict create type [expr {$type eq "n" ? "p" : "n"}] net $rail]
         if {$type eq "p"} { dict set rp gap [rule act_s] }
+        # in an isolated p-well the ring encloses NMOS only: it may come closer
+        # (the well's area is junction capacitance on the bulk net)
+        if {$iso} { dict set rp gap [rule iso_ring_gap]; dict set rp nwell 0 }
         set out [guardring $name $out $rp]
         # the ring carries the rail: a Metal1 strap from the ring to the rail riser
         set ix0 [lindex [dict get [lindex [dict get $out rings] end] inner] 0]

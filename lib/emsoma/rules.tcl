@@ -97,6 +97,7 @@ namespace eval emsoma {
     dict set rules nbl_enc_isoact    1.24  ;# nmosi.b min nBuLay enclosure of Iso-PWell-Activ
     dict set rules nw_isoact_s       0.39  ;# nmosi.c min NWell space to Iso-PWell-Activ (NW.d1/NW.f1 0.62 rule in TGO)
     dict set rules nmosi_ring_w      0.62  ;# nmosi.d min NWell-and-nBuLay ring width around Iso-PWell-Activ
+    dict set rules iso_ring_gap      0.30  ;# p ring to the NMOS array inside an isolated p-well: M1.e 0.22 (ring Metal1 to the risers) with margin; the array's diffusion and gates sit further in (pSD.j1 0.40 to gates holds)
     # generator limits (not kit rules)
     dict set rules series_max        8     ;# at most this many series devices per finger (l <= 8 x model_l_max)
     dict set rules array_units_max   200   ;# at most this many units in one array row

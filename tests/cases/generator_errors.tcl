@@ -14,6 +14,8 @@ expect_error mos        {type n wdith 2}                usage    wdith
 expect_error guardring  {type p width 0.30}             TGO.f    0.30
 expect_error guardring  {type p gap 0.40}               NW.f1    0.40
 expect_error guardring  {type x}                        usage    x
+expect_error guardring  {type p nwell 0 gap 0.20}       M1.e     0.20
+expect_error guardring  {type p nwell 2}                usage    2
 # controls: legal parameters draw
 expect_ok    mos        {type n w 0.3 l 0.45}
 expect_ok    mos        {type p w 10.0 l 10.0 fingers 3 mult 2}
