@@ -183,6 +183,8 @@ proc cmd_pex {u} {
     file delete -force $out
     magic $::flowdir/magic_pex.tcl [list EMSOMA_CELL $cell EMSOMA_DIR [file join [unit_dir $u] layout] \
         EMSOMA_OUT $out] [file join [unit_dir $u] pex.log]
+    # one line per element (ext2spice wraps long lines with '+'): the edits below read lines
+    pex_join $out/$cell.spice
     # rppd body nodes join their resistor's head (KIT-NOTES hazard 4, flow/pex_rppd.tcl)
     if {[catch {pex_rppd::fix $out/$cell.spice $out/ext} n]} {
         file delete -force $out/$cell.spice
@@ -217,6 +219,16 @@ proc cmd_pex {u} {
         file mkdir $pub
         file copy -force $out/$cell.spice $pub/$cell.spice
     }
+}
+
+proc pex_join {spice} {
+    set out {}
+    foreach l [split [readfile $spice] \n] {
+        if {[string index $l 0] eq "+" && [llength $out]} {
+            lset out end "[lindex $out end] [string trim [string range $l 1 end]]"
+        } else { lappend out $l }
+    }
+    writefile $spice [join $out \n]
 }
 
 # Nodes PATH/0 (a subcell's substrate node seen from above) tied to node 0 by
