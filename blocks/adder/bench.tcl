@@ -39,6 +39,7 @@ set extra_corners {tt_27_3v0 tt_27_3v6 tt_ib425 tt_ib575 ssbcs_m40_3v0_ib425 ss_
 set vlo 0.3; set vhi 3.0
 
 # --- netlist: xschem, always fresh; design numbers read back from it --------------
+set ::view schematic
 set net [dict get [xschem_netlist [file join $::top blocks adder adder.sch]] sim]
 set nettext [readfile $net]
 proc count_segments {text prefix} {
@@ -173,7 +174,7 @@ proc linearity {unit corner netfile} {
     # the three sweeps run side by side
     set decks {}
     foreach mode {sum in1 in2} { lappend decks [dc_deck $unit $corner $mode $netfile] }
-    set dirs [run_parallel ${unit}_$corner $decks]
+    set dirs [run_parallel ${unit}_[viewtag]$corner $decks]
     foreach mode {sum in1 in2} dir $dirs {
         set d [wrdata_read [file join $dir sweep.txt]]
         set xs [dict get $d vin]; set ys {}
@@ -183,18 +184,18 @@ proc linearity {unit corner netfile} {
         # nonlinearity in % of the full-scale output span (both inputs 0.3 -> 3.0 V)
         dict set nl $mode [expr {100.0*$mres/$::fs}]
         if {$mode ne "sum"} {
-            bench::row $unit schematic gain_err_$mode $corner [format %.4f [expr {100.0*($slope/$::k - 1.0)}]] % \
+            bench::row $unit $::view gain_err_$mode $corner [format %.4f [expr {100.0*($slope/$::k - 1.0)}]] % \
                 "slope [format %.6f $slope] vs k [format %.6f $::k]"
         } else {
-            bench::row $unit schematic gain_err_sum $corner [format %.4f [expr {100.0*($slope/(2*$::k) - 1.0)}]] % "both inputs together"
+            bench::row $unit $::view gain_err_sum $corner [format %.4f [expr {100.0*($slope/(2*$::k) - 1.0)}]] % "both inputs together"
             set vouts [dict get $d v(vout)]
             set irefs [dict get $d iref]
-            bench::row $unit schematic vref_current $corner [format %.4f [expr {1e6*[tcl::mathfunc::max {*}$irefs]}]] uA \
+            bench::row $unit $::view vref_current $corner [format %.4f [expr {1e6*[tcl::mathfunc::max {*}$irefs]}]] uA \
                 "current out of the VREF pin into the VREF source (which must sink it), [format %.4f [expr {1e6*[tcl::mathfunc::min {*}$irefs]}]] to [format %.4f [expr {1e6*[tcl::mathfunc::max {*}$irefs]}]] uA over the input range"
-            bench::row $unit schematic out_span $corner [format %.4f [expr {abs([lindex $vouts 0]-[lindex $vouts end])}]] V \
+            bench::row $unit $::view out_span $corner [format %.4f [expr {abs([lindex $vouts 0]-[lindex $vouts end])}]] V \
                 "VOUT [format %.3f [lindex $vouts end]]..[format %.3f [lindex $vouts 0]] V"
             if {$unit eq $::blk} {
-                set f [open [file join $::build benches $::blk lin_${corner}.dat] w]
+                set f [open [file join $::build benches $::blk lin_[viewtag]${corner}.dat] w]
                 foreach x $xs r $res e1 [dict get $d ve1] e2 [dict get $d ve2] {
                     puts $f [format "%.4f %.6e %.6e %.6e" $x [expr {100.0*$r/$::fs}] [expr {1e3*$e1}] [expr {1e3*$e2}]] }
                 close $f
@@ -202,19 +203,91 @@ proc linearity {unit corner netfile} {
         }
         set ve [expr {max($ve, 1e3*[maxabs [dict get $d ve1]], 1e3*[maxabs [dict get $d ve2]])}]
         lappend idd {*}[dict get $d idd]
-        bench::row $unit schematic nl_$mode $corner [format %.4f [dict get $nl $mode]] "%FS" "max |residual| [format %.3f [expr {1e3*$mres}]] mV"
+        bench::row $unit $::view nl_$mode $corner [format %.4f [dict get $nl $mode]] "%FS" "max |residual| [format %.3f [expr {1e3*$mres}]] mV"
     }
     set nlmax [tcl::mathfunc::max {*}[dict values $nl]]
-    bench::row $unit schematic nonlinearity $corner [format %.4f $nlmax] "%FS" \
+    bench::row $unit $::view nonlinearity $corner [format %.4f $nlmax] "%FS" \
         "sum [format %.4f [dict get $nl sum]] in1 [format %.4f [dict get $nl in1]] in2 [format %.4f [dict get $nl in2]]; FS [format %.4f $::fs] V"
-    bench::row $unit schematic ve_max $corner [format %.4f $ve] mV "max |V(VG)-V(VREF)|, both converters, all sweeps"
-    bench::row $unit schematic supply_current $corner [format %.4f [expr {1e6*[tcl::mathfunc::max {*}$idd]}]] uA \
+    bench::row $unit $::view ve_max $corner [format %.4f $ve] mV "max |V(VG)-V(VREF)|, both converters, all sweeps"
+    bench::row $unit $::view supply_current $corner [format %.4f [expr {1e6*[tcl::mathfunc::max {*}$idd]}]] uA \
         "max over the sweeps, IBIAS excluded (min [format %.4f [expr {1e6*[tcl::mathfunc::min {*}$idd]}]])"
     return $nlmax
 }
 
 # op at VIN1 = VIN2 = VREF: offset; mirror gains in place; then VOUT forced for r_out
-proc ids {path type} { return "@n.xa.$path.nsg13_hv_${type}mos\[ids\]" }
+# Drain current of a device named by its schematic path. On the extraction the
+# device is every finger Magic extracted for it, found by its nets (pex_devices):
+# the sum of their |ids| (Magic may name either end the drain).
+proc ids {path type} {
+    if {$::view eq "schematic"} { return "@n.xa.$path.nsg13_hv_${type}mos\[ids\]" }
+    lassign [dict get $::pex_sel $path] t g n
+    set ps [pexdev::find $::pexdevs $t $g $n]
+    if {![llength $ps]} { die "adder bench: no extracted device for $path ($t, gate $g, at $n) in $::net" }
+    return "([join [lmap q $ps {set q "abs(@n.$q.nsg13_hv_${type}mos\[ids\])"}] +])"
+}
+# the extracted devices behind each schematic device the benches read: type,
+# gate net, source-or-drain net (top-level names; the converter's inner nets
+# of instance CV1 as xa.xcv1/NET); for the stacks, the device at the drain end
+proc viewtag {} { return [expr {$::view eq "schematic" ? "" : "$::view\_"}] }
+set pex_sel {
+    xmp.xci {p VCP SUMP} xmp.xco {p VCP VOUT} xmd.xci {p VCP O1} xmd.xco {p VCP ND}
+    xmn.xci {n ND ND}    xmn.xco {n ND VOUT}
+    xc1.xm8.xm1 {n CV1/A CV1/B} xc1.xm7.xm1 {n CV1/A xa.xcv1/D}
+    xc1.xm5.xm1 {n CV1/B CV1/A} xc1.xm6.xm1 {n CV1/B xa.xcv1/C}
+}
+# The devices of a hierarchical extracted netlist, flattened from subcircuit
+# 'top' called as instance 'path': list of {type(n|p) ngspice-path d g s b l},
+# nets by their top-level names (a subcircuit's own nets as PATH/NET).
+namespace eval pexdev {}
+proc pexdev::load {file top path} {
+    set lines {}
+    foreach l [split [readfile $file] \n] {
+        if {[string index $l 0] eq "+" && [llength $lines]} { lset lines end "[lindex $lines end] [string range $l 1 end]" } else { lappend lines $l }
+    }
+    set subs [dict create]; set cur {}
+    foreach l $lines {
+        set t [regexp -all -inline {\S+} $l]
+        set k [string tolower [lindex $t 0]]
+        if {$k eq ".subckt"} { set cur [string tolower [lindex $t 1]]; dict set subs $cur [list [lrange $t 2 end] {}]; continue }
+        if {$k eq ".ends"} { set cur {}; continue }
+        if {$cur eq {} || [string index $k 0] ne "x"} continue
+        set sd [dict get $subs $cur]; lset sd 1 [concat [lindex $sd 1] [list $t]]; dict set subs $cur $sd
+    }
+    set out {}
+    pexdev::walk $subs [string tolower $top] $path {} out
+    return $out
+}
+proc pexdev::walk {subs sub path map outv} {
+    upvar $outv out
+    lassign [dict get $subs $sub] ports lines
+    foreach t $lines {
+        set pi [lsearch -regexp $t {=}]
+        set w [expr {$pi < 0 ? $t : [lrange $t 0 [expr {$pi - 1}]]}]
+        set model [string tolower [lindex $w end]]
+        set q {}
+        foreach n [lrange $w 1 end-1] {
+            if {[dict exists $map $n]} { lappend q [dict get $map $n] } elseif {$map eq {} || $n eq "0"} { lappend q $n } else { lappend q "$path/$n" }
+        }
+        set name [string tolower [lindex $t 0]]
+        if {$model in {sg13_hv_nmos sg13_hv_pmos}} {
+            regexp {l=(\S+)} $t -> l
+            lappend out [list [string index $model 8] $path.$name {*}$q $l]
+        } elseif {[dict exists $subs $model]} {
+            set m {}
+            foreach a [lindex [dict get $subs $model] 0] b $q { dict set m $a $b }
+            pexdev::walk $subs $model $path.$name $m out
+        }
+    }
+}
+# ngspice paths of the devices of type t with gate net g and drain or source net n
+proc pexdev::find {devs t g n} {
+    set out {}
+    foreach d $devs {
+        lassign $d dt p dn gn sn
+        if {$dt eq $t && $gn eq $g && ($dn eq $n || $sn eq $n)} { lappend out $p }
+    }
+    return $out
+}
 proc mirrors {corner} {
     set echo ""
     foreach {tag in out type} [list p1 xmp.xci xmp.xco p p2 xmd.xci xmd.xco p n xmn.xci xmn.xco n] {
@@ -228,7 +301,7 @@ let vib = v(ibias)
 echo \"vibias \$&vib\" >> results.txt
 $echo
 .endc"
-    set r [bench::run $::blk mirrors_$corner [deck $corner $body]]
+    set r [bench::run $::blk mirrors_[viewtag]$corner [deck $corner $body]]
     # output resistance in place: VOUT forced by a bench source at 0.6 and 2.2 V
     set body ".control
 op
@@ -243,16 +316,16 @@ let in = [ids xmn.xco n]
 echo \"ip2 \$&ip\" >> results.txt
 echo \"in2 \$&in\" >> results.txt
 .endc"
-    set r2 [bench::run $::blk rout_$corner [deck $corner $body extra "VF VOUT 0 0.6"]]
-    bench::row $::blk schematic offset $corner [format %.4f [expr {1e3*[dict get $r offset]}]] mV "V(VOUT)-V(VREF) at VIN1 = VIN2 = VREF"
-    bench::row $::blk schematic ibias_pin_voltage $corner [format %.4f [dict get $r vibias]] V "V(IBIAS) with 500 nA flowing in"
+    set r2 [bench::run $::blk rout_[viewtag]$corner [deck $corner $body extra "VF VOUT 0 0.6"]]
+    bench::row $::blk $::view offset $corner [format %.4f [expr {1e3*[dict get $r offset]}]] mV "V(VOUT)-V(VREF) at VIN1 = VIN2 = VREF"
+    bench::row $::blk $::view ibias_pin_voltage $corner [format %.4f [dict get $r vibias]] V "V(IBIAS) with 500 nA flowing in"
     foreach tag {p1 p2 n} name {XMP XMD XMN} {
-        bench::row $::blk schematic mirror_gain_err_$tag $corner [format %.4f [expr {100.0*([dict get $r mgain_$tag]-1.0)}]] % "$name in place, VIN = VREF"
+        bench::row $::blk $::view mirror_gain_err_$tag $corner [format %.4f [expr {100.0*([dict get $r mgain_$tag]-1.0)}]] % "$name in place, VIN = VREF"
     }
     foreach t {p n} name {XMP XMN} {
         set di [expr {abs([dict get $r2 i${t}2]-[dict get $r2 i${t}1])}]
         set ro [expr {$di > 0 ? 1.6/$di/1e9 : 1e6}]
-        bench::row $::blk schematic mirror_rout_$t $corner [format %.4g $ro] Gohm "$name output, VOUT forced 0.6/2.2 V"
+        bench::row $::blk $::view mirror_rout_$t $corner [format %.4g $ro] Gohm "$name output, VOUT forced 0.6/2.2 V"
     }
 }
 
@@ -269,8 +342,8 @@ echo \"points \$&np\" >> results.txt
 .endc"
     set d [deck $corner $body]
     set d [string map [list "V1 VIN1 0 $::vref ac 0" "V1 VIN1 0 pulse($lo $hi 20u 10n 10n 100u 300u)"] $d]
-    bench::run $::blk step_$corner $d
-    set w [wrdata_read [file join $::build benches $::blk step_$corner tran.txt]]
+    bench::run $::blk step_[viewtag]$corner $d
+    set w [wrdata_read [file join $::build benches $::blk step_[viewtag]$corner tran.txt]]
     set t [dict get $w time]; set v [dict get $w v(vout)]
     if {[lindex $t end] < 239e-6} { die "adder step $corner: the transient stopped at [lindex $t end] s (see its ngspice.log)" }
     proc valat {t v tt} { set last [lindex $v 0]; foreach a $t b $v { if {$a > $tt} { return $last }; set last $b }; return $last }
@@ -286,12 +359,12 @@ echo \"points \$&np\" >> results.txt
             if {$pt ne "" && $a > $pt} { set sl [expr {abs($b-$pv)/($a-$pt)}]; if {$sl > $maxsl} { set maxsl $sl } }
             set pt $a; set pv $b
         }
-        bench::row $::blk schematic settle_$edge $corner [format %.3f [expr {1e6*($last-$ts)}]] us \
+        bench::row $::blk $::view settle_$edge $corner [format %.3f [expr {1e6*($last-$ts)}]] us \
             "to 0.1 % of a [format %.4f $stepv] V step (VIN1 $lo <-> $hi V)"
-        bench::row $::blk schematic slew_$edge $corner [format %.4f [expr {1e-6*$maxsl}]] V/us "largest dV/dt"
+        bench::row $::blk $::view slew_$edge $corner [format %.4f [expr {1e-6*$maxsl}]] V/us "largest dV/dt"
         lappend out [expr {1e6*($last-$ts)}]
     }
-    if {$corner eq "tt"} { file copy -force [file join $::build benches $::blk step_$corner tran.txt] [file join $::build benches $::blk step_tt.dat] }
+    if {$corner eq "tt"} { file copy -force [file join $::build benches $::blk step_[viewtag]$corner tran.txt] [file join $::build benches $::blk step_[viewtag]tt.dat] }
     return $out
 }
 
@@ -314,11 +387,11 @@ meas ac p10k find p at=10e3
 echo \"p0 \$&p0\" >> results.txt
 echo \"p10k \$&p10k\" >> results.txt
 .endc"
-    set r [bench::run $::blk ac_$corner [deck $corner $body vin1 1.65 vin2 1.65 vin1_ac 1]]
-    bench::row $::blk schematic bandwidth $corner [format %.4g [expr {[dict get $r f3]/1e3}]] kHz \
+    set r [bench::run $::blk ac_[viewtag]$corner [deck $corner $body vin1 1.65 vin2 1.65 vin1_ac 1]]
+    bench::row $::blk $::view bandwidth $corner [format %.4g [expr {[dict get $r f3]/1e3}]] kHz \
         "-3 dB, VIN1 -> VOUT, C_L $::cl; DC gain [format %.5f [dict get $r g0]]"
-    bench::row $::blk schematic psrr_dc $corner [format %.2f [expr {-20*log10([dict get $r p0])}]] dB "VDD -> VOUT, output referred"
-    bench::row $::blk schematic psrr_10k $corner [format %.2f [expr {-20*log10([dict get $r p10k])}]] dB "VDD -> VOUT at 10 kHz"
+    bench::row $::blk $::view psrr_dc $corner [format %.2f [expr {-20*log10([dict get $r p0])}]] dB "VDD -> VOUT, output referred"
+    bench::row $::blk $::view psrr_10k $corner [format %.2f [expr {-20*log10([dict get $r p10k])}]] dB "VDD -> VOUT at 10 kHz"
     return [dict get $r f3]
 }
 
@@ -360,7 +433,7 @@ echo \"done 1\" >> results.txt
         lappend decks [string map [list "V2 VIN2 0 $::vref" "V2 VIN2 0 $::vref ac 1 90"] $d]
     }
     set raw ""
-    foreach dir [run_parallel mc_$tag $decks] { append raw [readfile [file join $dir mc.txt]] }
+    foreach dir [run_parallel mc_[viewtag]$tag $decks] { append raw [readfile [file join $dir mc.txt]] }
     foreach l [split [string trim $raw] \n] { lassign $l i key v; set V($i,$key) $v }
     set g1 {}; set g2 {}; set off {}; foreach m {p1 p2 n m78 m56} { set M($m) {} }
     for {set i 0} {$i < $n} {incr i} {
@@ -373,21 +446,21 @@ echo \"done 1\" >> results.txt
     set c mc_$tag
     foreach nm {g1 g2} in {in1 in2} {
         lassign [mean_sd [set $nm]] m s
-        bench::row $::blk schematic gain_err_mean_$in $c [format %.4f $m] % "$n runs"
-        bench::row $::blk schematic gain_err_sigma_$in $c [format %.4f $s] % "$n runs, fixed seeds 0..[expr {$n-1}]"
+        bench::row $::blk $::view gain_err_mean_$in $c [format %.4f $m] % "$n runs"
+        bench::row $::blk $::view gain_err_sigma_$in $c [format %.4f $s] % "$n runs, fixed seeds 0..[expr {$n-1}]"
     }
     lassign [mean_sd $off] m s
-    bench::row $::blk schematic offset_mean $c [format %.4f $m] mV "$n runs"
-    bench::row $::blk schematic offset_sigma $c [format %.4f $s] mV "$n runs"
+    bench::row $::blk $::view offset_mean $c [format %.4f $m] mV "$n runs"
+    bench::row $::blk $::view offset_sigma $c [format %.4f $s] mV "$n runs"
     set smax 0.0
     foreach m {p1 p2 n m78 m56} name {XMP XMD XMN "M8/M7 (XC1)" "M5/M6 (XC1)"} {
         lassign [mean_sd $M($m)] mu s
-        bench::row $::blk schematic mirror_sigma_$m $c [format %.4f $s] % "$name current ratio, mean [format %.4f $mu] %"
+        bench::row $::blk $::view mirror_sigma_$m $c [format %.4f $s] % "$name current ratio, mean [format %.4f $mu] %"
         if {$s > $smax} { set smax $s; set wmax $name }
     }
-    bench::row $::blk schematic mirror_sigma_max $c [format %.4f $smax] % "$wmax, $n runs"
+    bench::row $::blk $::view mirror_sigma_max $c [format %.4f $smax] % "$wmax, $n runs"
     if {$tag eq "tt"} {
-        set f [open [file join $::build benches $::blk mc_gain_tt.dat] w]
+        set f [open [file join $::build benches $::blk mc_gain_[viewtag]tt.dat] w]
         foreach a $g1 b $g2 o $off { puts $f "$a $b $o" }
         close $f
     }
@@ -521,7 +594,8 @@ set hand [dict create]
 set af [file join $::build results analysis.tsv]
 if {![file exists $af]} { die "adder bench: no hand analysis ($af); run 'make analysis'" }
 foreach line [lrange [split [string trim [readfile $af]] \n] 1 end] {
-    lassign [split $line \t] b v c k m u d
+    # (not k: it is the design's R0/Rin, read by the benches below)
+    lassign [split $line \t] b v c kc m u d
     dict set hand $c $m
 }
 proc cmp {check handkey simval detail} {
@@ -537,11 +611,37 @@ cmp hand_gain_sigma_err gain_sigma_hand $gsig_tt "Monte Carlo gain sigma %, VIN1
 cmp hand_offset_sigma_err offset_sigma_hand $offsig_tt "Monte Carlo output offset sigma mV"
 # supply current and body-effect v_e: from the rows written above
 foreach r $bench::rows {
-    lassign $r b v c k m
-    if {$b eq $blk && $c eq "supply_current" && $k eq "tt"} { set idd_tt $m }
-    if {$b eq "adder_noiso" && $c eq "ve_max" && $k eq "tt"} { set ve_noiso $m }
+    lassign $r b v c kc m
+    if {$b eq $blk && $v eq "schematic" && $c eq "supply_current" && $kc eq "tt"} { set idd_tt $m }
+    if {$b eq "adder_noiso" && $c eq "ve_max" && $kc eq "tt"} { set ve_noiso $m }
 }
 cmp hand_idd_err idd_hand $idd_tt "supply current uA"
 if {[info exists ve_noiso]} { cmp hand_ve_noiso_err ve_noiso_hand $ve_noiso "v_e with the body effect (isolation removed), mV" }
+
+# --- the extracted layout (view pex) ------------------------------------------------
+# The same benches on Magic's extraction of blocks/adder/layout.tcl (with the
+# isolated wells' junction model, flow.tcl pex) at the three corners of the
+# issue, and Monte Carlo of the gain with fewer runs. Each planted layout fault
+# (tests/cases/faults_adder.tcl) whose check is a bench figure runs the
+# linearity bench on its own extraction (rows with the fault id as block).
+set ::view pex
+set net [bench::netlist pex $blk]
+set pexdevs [pexdev::load $net adder xa]
+foreach c {tt ss_m40_3v0 ff_125_3v6} {
+    linearity $blk $c $net
+    mirrors $c
+    step $c
+    ac $c
+}
+# (the extraction is about ten times the schematic's nodes: fewer runs)
+set nmc_p [expr {$short ? 8 : 40}]
+montecarlo tt tt {mos_tt_mismatch res_typ_mismatch} $nmc_p
+montecarlo ss_m40_3v0 ss_m40_3v0 {mos_ss_mismatch res_wcs_mismatch} $nmc_p
+montecarlo ff_125_3v6 ff_125_3v6 {mos_ff_mismatch res_bcs_mismatch} $nmc_p
+foreach u [lrange [bench::units_for $blk {ve_max nonlinearity gain_err_in1 gain_err_in2}] 1 end] {
+    set fnet [bench::netlist pex $u]
+    foreach c [expr {$short ? {tt} : {tt ss_m40_3v0}}] { linearity $u $c $fnet }
+}
+set ::view schematic
 
 bench::write [lindex $argv 0]
