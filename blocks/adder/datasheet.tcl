@@ -10,15 +10,15 @@ set bt [file join $::build results adder.bench.tsv]
 if {![file exists $bt]} { die "datasheet adder: no $bt (run the benches)" }
 foreach line [lrange [split [string trim [readfile $bt]] \n] 1 end] {
     lassign [split $line \t] b v c k m u d
-    if {$b eq "adder"} { dict set fig $c $k [list $m $u $d] }
+    if {$b eq "adder"} { dict set fig $v $c $k [list $m $u $d] }
 }
-proc f {c k} { if {![dict exists $::fig $c $k]} { return - }; return [ds::fmt [lindex [dict get $::fig $c $k] 0]] }
+proc f {c k {v schematic}} { if {![dict exists $::fig $v $c $k]} { return - }; return [ds::fmt [lindex [dict get $::fig $v $c $k] 0]] }
 # the corner with the largest |value| of a check, over the five corners: "value (corner)"
 proc worst {c} {
     set best ""; set bv -1
     foreach k {tt ss_m40_3v0 ff_125_3v6 sf_27_3v3 fs_27_3v3} {
-        if {![dict exists $::fig $c $k]} continue
-        set v [lindex [dict get $::fig $c $k] 0]
+        if {![dict exists $::fig schematic $c $k]} continue
+        set v [lindex [dict get $::fig schematic $c $k] 0]
         if {abs($v) > $bv} { set bv [expr {abs($v)}]; set best "[ds::fmt $v] ($k)" }
     }
     return $best
@@ -48,7 +48,42 @@ ds::md "| VREF | reference: the converters' ground and the output reference | 0.
 ds::md "| VOUT | output | high impedance (R0 = 2.94 Mohm to VREF): load at most 0.5 pF, no DC load (more than 1 Gohm); buffer it for anything else |"
 ds::md "| IBIAS | bias current input | 500 nA +-15 % flowing in (the bias block's IOUT); the pin sits at [f ibias_pin_voltage tt] V (tt) |"
 ds::md ""
-ds::md "## Specification (schematic view, all corners)\n"
+ds::md "## Layout\n"
+set gds [file join $::build units adder layout adder.gds]
+set area -
+if {[file exists $gds]} {
+    set area [exec $::python -c "import klayout.db as db; ly=db.Layout(); ly.read('$gds'); b=ly.top_cell().dbbox(); print('%.1f %.1f %.4f' % (b.width(), b.height(), b.width()*b.height()/1e6))"]
+}
+lassign $area aw ah amm
+ds::para "
+blocks/adder/layout.tcl draws the adder whole from the library (emsoma::mosarray unit stacks in guard rings,
+rppd arrays, the V/I converter as one sub-block placed twice, the PMOS cascodes in their own n-wells) and routes
+it on emsoma::block's two-sided spine. Bounding box $aw x $ah um = $amm mm2 (the hand estimate was 0.048 mm2:
+blocks/adder/README.md says where the area goes). Kit DRC (full deck) 0 markers, KLayout LVS matched with pins
+and sizes (the isolated wells as the kit's isolbox with their drawn area), guard rings and dummies checked
+(rows below). Magic's extraction with parasitic capacitance is build/adder/pex/adder.spice (subcircuit adder,
+same pins as the schematic); the benches run on it at tt, ss_m40_3v0 and ff_125_3v6 (view pex).
+"
+if {[file exists $gds]} { ds::layout_png layout $gds adder "the adder's layout: converters and NMOS stacks right of the spine, rppd arrays and the PMOS cascodes' wells left" }
+
+ds::md "## Extracted layout beside the schematic\n"
+ds::md "| figure | unit | corner | schematic | extracted (pex) | limit |\n|---|---|---|---|---|---|"
+foreach {c u lim} {nonlinearity %FS "<= 0.1" gain_err_in1 % "+-0.5" gain_err_in2 % "+-0.5" ve_max mV "<= 5" out_span V "2.005-2.045"
+                   supply_current uA "<= 2.9" offset mV "+-5" mirror_gain_err_p1 % "+-0.2" mirror_gain_err_p2 % "+-0.2" mirror_gain_err_n % "+-0.2"
+                   settle_rise us "<= 50" settle_fall us "<= 50" slew_rise V/us ">= 0.1" slew_fall V/us ">= 0.1"
+                   bandwidth kHz ">= 50" psrr_dc dB ">= 60" psrr_10k dB ">= 25"} {
+    foreach k {tt ss_m40_3v0 ff_125_3v6} {
+        ds::md "| $c | $u | $k | [f $c $k] | [f $c $k pex] | $lim |"
+    }
+}
+foreach c {gain_err_sigma_in1 gain_err_sigma_in2} {
+    foreach k {mc_tt mc_ss_m40_3v0 mc_ff_125_3v6} {
+        ds::md "| $c | % | $k | [f $c $k] | [f $c $k pex] | <= 0.5 |"
+    }
+}
+ds::md ""
+
+ds::md "## Specification (schematic, extracted layout and layout views)\n"
 ds::spec_table [file join $::top blocks adder spec.yaml]
 
 # --- plots
@@ -57,8 +92,12 @@ foreach c {tt ss_m40_3v0 ff_125_3v6 sf_27_3v3 fs_27_3v3} {
     set fn [file join $bd lin_$c.dat]
     if {[file exists $fn]} { lappend lin "'$fn' using 1:2 with lines lw 2 title '$c'" }
 }
+foreach c {tt ss_m40_3v0 ff_125_3v6} {
+    set fn [file join $bd lin_pex_$c.dat]
+    if {[file exists $fn]} { lappend lin "'$fn' using 1:2 with lines dt 2 lw 2 title '$c, extracted'" }
+}
 ds::plot linearity "set termoption noenhanced\nset xlabel 'VIN1 = VIN2 (V)'\nset ylabel 'error from best-fit line (% FS)'\nset yrange \[-0.12:0.12\]\nset key bottom right\nplot [join $lin {, }], 0.1 with lines dt 2 lc 'red' title 'limit', -0.1 with lines dt 2 lc 'red' notitle" \
-    "Nonlinearity: VOUT minus its best-fit line, both inputs swept together, in % of the 2.025 V full scale, at the five corners (limit 0.1 %)"
+    "Nonlinearity: VOUT minus its best-fit line, both inputs swept together, in % of the 2.025 V full scale, at the five corners, and on the extracted layout (dashed; limit 0.1 %)"
 set ve {}
 foreach c {tt ss_m40_3v0 ff_125_3v6} {
     set fn [file join $bd lin_$c.dat]
@@ -66,8 +105,10 @@ foreach c {tt ss_m40_3v0 ff_125_3v6} {
 }
 ds::plot ve "set termoption noenhanced\nset xlabel 'VIN1 = VIN2 (V)'\nset ylabel 'V(VG) - V(VREF) (mV)'\nset key bottom right\nplot [join $ve {, }]" \
     "Virtual-ground excursion of both converters (limit 5 mV; isolated wells, so a few tenths of a mV remain)"
-ds::plot step "set xlabel 'time (us)'\nset ylabel 'V(VOUT) (V)'\nplot '[file join $bd step_tt.dat]' using (\$1*1e6):2 with lines lw 2 title 'VOUT, tt'" \
-    "Step response, VIN1 0.5 -> 2.5 -> 0.5 V (VIN2 at VREF), C_L 0.5 pF, tt: settling to 0.1 % in [f settle_rise tt] us (rise), [f settle_fall tt] us (fall)"
+set stp "'[file join $bd step_tt.dat]' using (\$1*1e6):2 with lines lw 2 title 'VOUT, tt, schematic'"
+if {[file exists [file join $bd step_pex_tt.dat]]} { append stp ", '[file join $bd step_pex_tt.dat]' using (\$1*1e6):2 with lines dt 2 lw 2 title 'extracted'" }
+ds::plot step "set xlabel 'time (us)'\nset ylabel 'V(VOUT) (V)'\nplot $stp" \
+    "Step response, VIN1 0.5 -> 2.5 -> 0.5 V (VIN2 at VREF), C_L 0.5 pF, tt: settling to 0.1 % in [f settle_rise tt] us (rise), [f settle_fall tt] us (fall); extracted [f settle_rise tt pex] / [f settle_fall tt pex] us"
 ds::plot mc "set xlabel 'gain error (%)'\nset ylabel 'runs'\nset style fill solid 0.5\nbw = 0.1\nbin(x) = bw*floor(x/bw) + bw/2\nplot '[file join $bd mc_gain_tt.dat]' using (bin(\$1)):(1.0) smooth freq with boxes title 'VIN1', '' using (bin(\$2)):(1.0) smooth freq with boxes title 'VIN2'" \
     "Monte Carlo (kit mismatch, tt, fixed seeds): gain error of each input; mean [f gain_err_mean_in1 mc_tt] %, sigma [f gain_err_sigma_in1 mc_tt] % (VIN1)"
 

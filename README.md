@@ -38,9 +38,11 @@ parallel jobs (default: all cores).
    the generator returns a *contract* (ports, reference netlist as element
    lines, guard rings, cut points for fault planting). Magic writes the GDS;
    `gds_fix.py` adds the rppd implant layers Magic leaves out (EXTBlock,
-   pSD: KIT-NOTES hazard 1). A cell with an xschem schematic
+   pSD: KIT-NOTES hazard 1), and the kit's isolbox recognition (Recog.diode
+   and a TEXT label) on every isolated well the contract lists. A cell with an xschem schematic
    (`blocks/*/<cell>.sch`) is checked against xschem's LVS netlist instead
-   of the generator's.
+   of the generator's (its LVS form flattened, with net names the layout can
+   carry: `T13_m` is net m of instance XT1[3]).
 2. **DRC** (`flow.tcl drc`): the kit's `run_drc.py`, full rule set, flat, on
    one tile holding every cell 25 um apart (beyond the 20 um latch-up tie
    distance, so no cell borrows a neighbour's tie); `drc_split.py` gives each
@@ -57,6 +59,13 @@ parallel jobs (default: all cores).
    contract says the cell has rings (KLayout DRC does not ask for rings).
 5. **Extraction** (`flow.tcl pex`): Magic, default extract options, parasitic
    C (`cthresh 0`); substrate node named `0` (the p-substrate is ground).
+   Then corrections, each measured (docs/kit-notes.md): rppd bodies merged into
+   their heads without the body-to-bulk capacitance the model already has;
+   the gate area's poly capacitance (the kit's Magic tech counts fets as
+   poly) taken off; a subcell's floating substrate node `PATH/0` tied to 0;
+   isolated wells (`CELL.isolbox` from the contract) modelled by the kit's
+   `isolbox`. A block with `blocks/<b>/layout.tcl` is published as
+   `build/<b>/pex/<b>.spice`.
 6. **Benches** (`blocks/*/bench.tcl`): ngspice on xschem's netlist
    (view `schematic`) and on the extracted one (view `pex`), per corner.
 7. **Specification checker** (`spec_check.tcl`): every row of every

@@ -45,3 +45,30 @@ kit ihp-sg13g2 0.3.0). Each line says what we saw and where the flow handles it.
 - *ngspice Monte Carlo*: `setseed N; mc_source` before every run, with
   `mos_tt_mismatch`: a 10u/4u 1:1 NMOS mirror at 250 nA gave sigma 3.25 %
   (30 runs), 0.23 s for all 30.
+- *isolbox in KLayout LVS* (issue 5): the deck extracts the isolated well as
+  device isolbox (terminals S p-well, I nBuLay, Bn substrate; a and p of the
+  nBuLay) only where Recog.diode (99/31) touches the nBuLay and a TEXT (63/0)
+  label 'isolbox' sits on it. Magic writes no 99/31 here: flow/gds_fix.py adds a
+  0.3 um box at the n-well ring's outer corner. A Recog.diode box over the
+  devices turns every transistor under it into a 'dantenna' diode (measured).
+  The deck connects the I terminal to nBuLay and nBuLay to nothing (no
+  connect of nbulay_drw to nwell_drw): I is always a net of its own, so the
+  LVS form of a schematic puts each isolbox's I on a private net
+  (flow/common.tcl) and lvs_result.py accepts such one-terminal nets paired
+  with a warning. LVS therefore checks the well's p-well and substrate nets
+  and its size, not the ring's net (the extraction carries that).
+- *Magic gate-area capacitance*: the kit's extract section lists the fet
+  types in allpoly, so every gate gets 87.4 aF/um2 of area capacitance to the
+  bulk below it on top of the model's own gate capacitance (76 fF on one
+  converter gate net of the adder). flow.tcl pex takes it off (pex_gatecap).
+- *Magic rppd body capacitance*: the body node's capacitance to its bulk
+  (7.8 fF for 0.5 x 100 um) duplicates the model's (r3_cmc ca/cp, 9.6 fF):
+  flow/pex_rppd.tcl drops it before merging the body into its head.
+- *Magic substrate under nBuLay*: a subcell whose area is all nBuLay/p-well
+  has no substrate contact; its substrate node comes out in the parent as
+  PATH/0, a floating node with parasitic (partly negative) capacitors to
+  everything around. flow.tcl pex ties it to 0.
+- *Magic extraction of isolated devices*: each cell is extracted on its own, so
+  an array core inside a ring cell that holds the well needs its own p-well and
+  nBuLay paint, or its NMOS get the substrate as bulk (the body effect came back
+  in the adder's extraction).

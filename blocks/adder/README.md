@@ -39,9 +39,57 @@ the pair's source. The hand analysis behind every size is `analysis/REPORT.md`
 
 Resistors are chains of equal straight rppd segments, 0.5u x 100u (51.5 kohm each):
 RIN1, RIN2 152 segments, R0 57. The isolated wells are drawn in the schematic as
-the kit's `isolbox` (16u x 80u each, an estimate until the layout): the wells of
-the (M1, M2) and (M3, M4) pairs have their isolation at VDD, those of (M5, M6) at
-VG and (M7, M8) at VREF have it at VREF.
+the kit's `isolbox` with the drawn size of each well's nBuLay (80.475u x 18.85u;
+KLayout LVS compares area and perimeter): the wells of the (M1, M2) and (M3, M4)
+pairs have their isolation at VDD, those of (M5, M6) at VG and (M7, M8) at VREF
+have it at VREF.
+
+## Layout (`layout.tcl`)
+
+The adder is drawn whole from the library and routed on `emsoma::block`'s
+two-sided spine; `make` signs it off with the kit's full KLayout DRC deck (0
+markers), KLayout LVS against `adder.sch` (match with pins and sizes, no black
+boxes) and the structure check (guard rings around every device and resistor,
+dummies on the matched arrays). Bounding box 562 x 496 um = 0.279 mm2.
+
+| part | what |
+|---|---|
+| CV1, CV2 | the V/I converter (`vi_converter.sch`), one sub-block placed twice: four isolated p-wells (`emsoma::mosarray iso 1`: p+ ring on the pair's bulk, nBuLay under an n-well ring), each holding its pair of 5u/70u stacks one above the other |
+| NBS, NBU, NC | the nbs and nbu units: bottom stacks in two rail-dummied arrays (1u/20u, 2.5u/50u; XMN's 7.5u/50u stacks with them), cascodes in one array |
+| PB, PM | the pbu stacks (2u/20u) and the pmirror stacks (10u/20u), rail dummies |
+| PCW | the 23 PMOS cascodes, each in its own n-well (bulk = its source, as in `pbu.sch`, `pmirror.sch`) |
+| NMC, PV | XMN's cascodes (100u/2u each); MPV |
+| RA, RB, RC | RIN1, RIN2 and R0, each its own rppd array with dummy segments and a p+ ring |
+
+Net names follow the flattened schematic (`T13_m` is the inner net of pbu unit
+XT1[3]): LVS tells the parallel identical units apart by these names.
+The extracted netlist (Magic, parasitic capacitance, the wells' junctions as
+isolbox) is `build/adder/pex/adder.spice`, subcircuit `adder` with the
+schematic's pins; `bench.tcl` runs the benches on it at tt, ss_m40_3v0 and
+ff_125_3v6 (view pex in `spec.yaml`; the datasheet shows both views).
+
+What the extraction showed, and what the layout does about it (measured):
+
+- *Well size is a design figure.* A well's p-well to nBuLay junction (0.61
+  fF/um2) sits on A, B (to VDD: PSRR at 10 kHz) and VG (to VREF: the
+  converter loop's settling). Drawn with the pair in one row and rail dummies
+  the wells were 1830 um2 of p-well (2.1 x the estimate): the schematic with
+  those sizes settled in 67 us at ff and had 23.9 dB PSRR at 10 kHz. Two rows,
+  no dummies (each stack is one finger of seven 10 um gates) and the p+ ring
+  0.30 um from the array give 1202 um2.
+- *R0 apart from RIN1.* Interdigitated, the input line coupled into the output
+  resistor (6 fF per neighbouring pair of bodies): bandwidth 62 -> 42 kHz.
+- *The supply's ripple rides on the PMOS bias nets* (GP, VCP, the cascodes'
+  sources): their capacitance to quiet nets and to ground becomes current into
+  X and the sinks. Spine column order (`order`, empty columns) keeps the
+  high-impedance nets (X, VG, VOUT, GN) off those nets, and the rows of the
+  wells put a quiet track beside each gate track. PSRR at 10 kHz is the
+  tightest row on the extraction (25.5-26.1 dB against 25); it moved between
+  17 and 26 dB with the floorplan, and more compact floorplans (0.150-0.251
+  mm2) failed it. Area is where this layout is weakest: 0.279 mm2 against the
+  0.048 mm2 hand estimate (the spine's columns, the 23 single-cascode wells,
+  the long 10 um-gate stacks' tracks, the rings, and the floorplan kept for
+  PSRR).
 
 ## Benches (`bench.tcl`)
 
