@@ -390,6 +390,8 @@ proc cmd_gentest {file} {
 proc cmd_bench {blk} {
     set dir [file join $::top blocks $blk]
     set ::env(EMSOMA_TOP) $::top
+    # a block's bench runs its schematic and its extraction: an hour at most
+    if {![info exists ::env(EMSOMA_STEP_TIMEOUT)]} { set ::env(EMSOMA_STEP_TIMEOUT) 3600 }
     run_logged [file join $::build benches $blk.log] tclsh [file join $dir bench.tcl] [result_file $blk bench]
 }
 

@@ -147,7 +147,7 @@ proc mean_sd {l} {
 # --- linearity, virtual ground, offset, supply current, mirrors: one corner -------
 # sweep mode: sum (VIN2 follows VIN1), in1 (VIN2 at VREF), in2 (VIN1 at VREF)
 proc dc_deck {unit corner mode netfile} {
-    set step [expr {$::short ? 0.1 : 0.05}]
+    set step [expr {$::short ? ($::view eq "pex" ? 0.15 : 0.1) : 0.05}]
     set sweep [expr {$mode eq "in2" ? "dc V2 $::vhi $::vlo -$step" : "dc V1 $::vhi $::vlo -$step"}]
     # sum: VIN2 is driven by the VCVS (V2 disconnected onto a dummy node)
     set body ".control
@@ -634,7 +634,7 @@ foreach c {tt ss_m40_3v0 ff_125_3v6} {
     ac $c
 }
 # (the extraction is about ten times the schematic's nodes: fewer runs)
-set nmc_p [expr {$short ? 8 : 40}]
+set nmc_p [expr {$short ? 6 : 40}]
 montecarlo tt tt {mos_tt_mismatch res_typ_mismatch} $nmc_p
 montecarlo ss_m40_3v0 ss_m40_3v0 {mos_ss_mismatch res_wcs_mismatch} $nmc_p
 montecarlo ff_125_3v6 ff_125_3v6 {mos_ff_mismatch res_bcs_mismatch} $nmc_p
