@@ -100,11 +100,21 @@ proc xschem_netlist {sch} {
 # identical units (ten nbs units between IBIAS and VSS) are otherwise told
 # apart only by guessing (MatchWithWarning), and a name on one net of each
 # unit settles it.
+# A subcircuit that is itself a laid-out block (blocks/NAME/layout.tcl: the
+# adder and the bias inside adder_top) keeps its own net names, unprefixed:
+# its layout cell carries the names its own sign-off uses, and the flat LVS
+# names a net by its label alone, not by the instance path (measured: with
+# prefixed names 23 unit nets of adder_top matched only by guessing). The
+# block's device names still get the instance prefix. Two such blocks sharing
+# an inner net name would join it in the reference: LVS reports the mismatch.
 proc sim_to_cdl {text} {
-    return [cdl_flatten [sim_to_cdl_lines $text]]
+    return [cdl_flatten [sim_to_cdl_lines $text] [laid_out_blocks]]
+}
+proc laid_out_blocks {} {
+    return [lmap f [glob -nocomplain [file join $::top blocks * layout.tcl]] {string tolower [file tail [file dirname $f]]}]
 }
 
-proc cdl_flatten {text} {
+proc cdl_flatten {text {keep {}}} {
     # subcircuits: name -> {pins lines}; the top is the first
     set subs [dict create]; set order {}; set head {}; set cur {}
     foreach l [split $text \n] {
@@ -126,14 +136,18 @@ proc cdl_flatten {text} {
     set top [lindex $order 0]
     lassign [dict get $subs $top] tname tpins
     set out "$head.subckt $tname [join $tpins]\n"
-    foreach l [cdl_expand $subs $top {} [dict create]] { append out $l \n }
+    foreach l [cdl_expand $subs $top {} [dict create] [lsearch -all -inline -not -exact $keep $top]] { append out $l \n }
     append out ".ends $tname\n"
     return $out
 }
 
 # Lines of subcircuit 'sub' with its nets renamed: 'map' maps its pins to the
 # caller's nets, other nets get the prefix; calls of known subcircuits expand.
-proc cdl_expand {subs sub prefix map} {
+# 'keep': subcircuits whose inner nets keep their own names (laid-out blocks);
+# 'netprefix' prefixes this call's inner nets, 'prefix' its device names (they
+# differ only inside a kept block: its nets unprefixed, its devices prefixed).
+proc cdl_expand {subs sub prefix map {keep {}} {netprefix -}} {
+    if {$netprefix eq "-"} { set netprefix $prefix }
     set out {}
     lassign [dict get $subs $sub] sname pins lines
     proc _net {n prefix map} {
@@ -155,13 +169,18 @@ proc cdl_expand {subs sub prefix map} {
         if {$k eq "X" && [dict exists $subs [string tolower $model]]} {
             set sp [lindex [dict get $subs [string tolower $model]] 1]
             set m [dict create]
-            foreach a $sp b $nodes { dict set m [string tolower $a] [_net $b $prefix $map] }
+            foreach a $sp b $nodes { dict set m [string tolower $a] [_net $b $netprefix $map] }
             set np [expr {$prefix eq {} ? $iname : "${prefix}_$iname"}]
-            lappend out {*}[cdl_expand $subs [string tolower $model] $np $m]
+            if {[string tolower $model] in $keep} {
+                set nnp {}
+            } else {
+                set nnp [expr {$netprefix eq {} ? $iname : "${netprefix}_$iname"}]
+            }
+            lappend out {*}[cdl_expand $subs [string tolower $model] $np $m $keep $nnp]
             continue
         }
         set nn {}
-        foreach n $nodes { lappend nn [_net $n $prefix $map] }
+        foreach n $nodes { lappend nn [_net $n $netprefix $map] }
         set nm [expr {$prefix eq {} ? $name : "$k${prefix}_$iname"}]
         lappend out [join [concat $nm $nn $model $params]]
     }

@@ -64,6 +64,12 @@ proc cmd_units {} {
         append mk "ALL_UNITS += $id\n"
         append mk "[expr {[dict get $u kind] eq {good} ? {GOOD_UNITS} : {FAULT_UNITS}}] += $id\n"
         set deps "[dict get $u cases] \$(LIB_SRC) \$(FLOW_SRC)"
+        # a case file that places other blocks whole ('uses adder bias') depends on theirs
+        foreach line [split [readfile [dict get $u cases]] \n] {
+            if {[regexp {^uses\s+(.*)$} $line -> bs]} {
+                foreach b $bs { append deps " [file join $::top blocks $b layout.tcl] [join [lsort [glob -nocomplain [file join $::top blocks $b *.sch]]]]" }
+            }
+        }
         if {[dict get $u kind] eq "fault"} {
             append deps " [dict get $u faults] \$(BUILD)/units/$cell/layout/$cell.gds"
         }

@@ -14,6 +14,11 @@ source [file join $env(EMSOMA_LIB) emsoma.tcl]
 set ::cases [dict create]
 set ::faults [dict create]
 proc case {name body} { dict set ::cases $name $body }
+# 'uses B ..' in a case file: the cases of blocks/B/layout.tcl too (a block
+# placed whole in another; flow.tcl units makes the drawing depend on them)
+proc uses {args} {
+    foreach b $args { uplevel #0 [list source [file join [file dirname [file normalize $::env(EMSOMA_CASES)]] .. $b layout.tcl]] }
+}
 proc fault {id spec} { dict set ::faults $id $spec }
 
 set status 0
