@@ -69,7 +69,7 @@ $(BUILD)/results/adder.bench.tsv: $(ANALYSIS_TSV) $(wildcard $(CASES_DIR)/schfau
 layout: $(UNIT_GDS) ## draw every cell (and planted fault) in Magic, write GDS
 
 $(BUILD)/results/drc.stamp: $(UNIT_GDS) $(FLOW_DIR)/drc_tile.py $(FLOW_DIR)/drc_split.py
-	$(FLOW) drc $(ALL_UNITS)
+	$(FLOW) drc $(DRC_UNITS)
 	@touch $@
 klayout-drc: $(BUILD)/results/drc.stamp ## one KLayout DRC run (kit full deck) over all cells
 
@@ -82,9 +82,10 @@ magic-pex: $(PEX_NETLISTS) ## Magic extraction (with parasitic C) of every good 
 benches: $(BENCH_RESULTS) ## ngspice benches on schematic and extracted netlists
 
 # Finished tile (issue 7): fill.py, then the kit DRC with density, on TILE_CELL
-# from TILE_GDS (default: the stand-in drawn from tests/cases/tile_standin.tcl).
-TILE_CELL   ?= tile_standin
-TILE_GDS    ?= $(BUILD)/tile/$(TILE_CELL)/src/$(TILE_CELL).gds
+# from TILE_GDS (default: adder_top, the central block). The planted tile faults
+# run on a small stand-in (tests/cases/tile_standin.tcl): the same checks, cheaper.
+TILE_CELL   ?= adder_top
+TILE_GDS    ?= $(BUILD)/units/$(TILE_CELL)/layout/$(TILE_CELL).gds
 TILE_SRC    := $(FLOW_DIR)/fill.py $(FLOW_DIR)/tile_result.py $(FLOW_DIR)/flow.tcl
 $(BUILD)/tile/tile_standin/src/tile_standin.gds: $(CASES_DIR)/tile_standin.tcl $(LIB_SRC) $(FLOW_SRC)
 	$(FLOW) tiledraw $< tile_standin $(dir $@)

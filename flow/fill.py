@@ -281,17 +281,42 @@ def place(layout, fill_top, name, shapes, step, allowed, margin):
         ca.trans = db.Trans(ca.trans.rot, ca.trans.is_mirror(),
                             db.Vector(round(d.x / grid) * grid, round(d.y / grid) * grid))
         inst.cell_inst = ca
-    # fill_region places instance arrays: read the placed shapes back through the hierarchy
-    out = {}
-    for lay in shapes:
-        r = db.Region()
-        it = fill_top.begin_shapes_rec(layout.layer(*L[lay + ".filler"]))
-        while not it.at_end():
-            if it.cell_index() == fc.cell_index():
-                r.insert(it.shape().polygon.transformed(it.trans()))
-            it.next()
-        out[lay] = r
-    return out
+    # Passes after the first, and separate polygons of one pass, are filled
+    # each from an origin of their own: two placements across a thin cut of the
+    # region can end closer than the filler space (measured on adder_top: two
+    # Metal2 fillers 0.395 apart, M2Fil.b). Such a conflict drops the smaller
+    # of the instance arrays involved.
+    def placed_shapes():
+        out = {}
+        for lay in shapes:
+            r = db.Region()
+            it = fill_top.begin_shapes_rec(layout.layer(*L[lay + ".filler"]))
+            while not it.at_end():
+                if it.cell_index() == fc.cell_index():
+                    r.insert(it.shape().polygon.transformed(it.trans()))
+                it.next()
+            out[lay] = r
+        return out
+    checks = [(lay, lay, FILLRULE[lay][2]) for lay in shapes]
+    if "Activ" in shapes and "GatPoly" in shapes:
+        checks.append(("Activ", "GatPoly", ACT_POLY_GAP))
+    for _ in range(1000):
+        out = placed_shapes()
+        marks = []
+        for a, b, space in checks:
+            ep = out[a].space_check(um(space, dbu)) if a == b else \
+                out[a].separation_check(out[b], um(space, dbu))
+            marks += [e.bbox().enlarged(2, 2) for e in ep.each()]
+        if not marks:
+            return out
+        insts = [i for i in fill_top.each_inst() if i.cell_index == fc.cell_index()]
+        m = marks[0]
+        hit = [i for i in insts if i.bbox().touches(m)]
+        if len(hit) < 2:
+            sys.exit(f"fill: pattern {name}: filler space conflict at {m.to_dtype(dbu)} not between two arrays")
+        hit.sort(key=lambda i: i.cell_inst.size())
+        hit[0].delete()
+    sys.exit(f"fill: pattern {name}: filler space conflicts did not settle")
 
 
 def make_fill(layout, top, boundary, knobs):

@@ -81,6 +81,12 @@ proc cmd_units {} {
         append mk "\$(BUILD)/results/$id.structure.tsv: $gds \$(FLOW_DIR)/structure_check.py\n\t\$(FLOW) structure $id\n"
         append mk "\$(BUILD)/units/$id/pex/$cell.spice: $gds \$(FLOW_DIR)/magic_pex.tcl\n\t\$(FLOW) pex $id\n"
         append mk "UNIT_GDS += $gds\n"
+        # the one DRC run holds the good cells and the faults DRC must catch
+        # (a fault judged by another check needs no DRC: the run's cost grows
+        # with the area, and the adder_top faults are 0.4 mm2 each)
+        if {[dict get $u kind] eq "good" || [lindex [dict get $u expect] 0] eq "drc_errors"} {
+            append mk "DRC_UNITS += $id\n"
+        }
         # faults judged by a layout check need no extraction (and a spacing cut
         # below the rule can make Magic's sidewall capacitance infinite)
         if {[dict get $u kind] eq "good" || [lindex [dict get $u expect] 0] ni $::layout_checks} {

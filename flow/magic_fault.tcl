@@ -4,7 +4,8 @@
 # the good cell's layout views), EMSOMA_OUT (folder for the faulty views).
 # A fault file holds   fault ID {cell C expect CHECK (redraw MAP | plant SCRIPT)}:
 #   redraw MAP   - draw the good case again with 'string map MAP' applied to its
-#                  body (e.g. a device drawn at another width);
+#                  body (e.g. a device drawn at another width); with 'in B', to
+#                  the body of case B, a block the cell places whole (uses B);
 #   plant SCRIPT - Tcl run in Magic on a copy of the good layout with the good
 #                  contract in $contract (helpers in lib/emsoma/faults.tcl).
 # The faulty cell keeps the good cell's name and reference netlist, so every
@@ -35,8 +36,13 @@ if {[catch {
     set f [open $good/$cell.contract]; set contract [read $f]; close $f
     cd $out
     if {[dict exists $spec redraw]} {
-        set body [string map [dict get $spec redraw] [dict get $::cases $cell]]
-        if {$body eq [dict get $::cases $cell]} { error "fault $id: redraw map changes nothing" }
+        # 'in B': the map applies to the case of a block placed whole (uses B)
+        set target [expr {[dict exists $spec in] ? [dict get $spec in] : $cell}]
+        if {![dict exists $::cases $target]} { error "fault $id: no case '$target'" }
+        set tbody [string map [dict get $spec redraw] [dict get $::cases $target]]
+        if {$tbody eq [dict get $::cases $target]} { error "fault $id: redraw map changes nothing" }
+        dict set ::cases $target $tbody
+        set body [dict get $::cases $cell]
         # the wells drawn are the faulty layout's own (an isolation fault has none)
         emsoma::write_isolbox [namespace eval :: $body] $cell.isolbox
     } elseif {[dict exists $spec plant]} {

@@ -120,6 +120,8 @@ tally "drc tile: no marker outside the cells" [expr {[dict exists $results $key]
 # 5. planted tile faults (issue 7): not layout units (a fill.py knob on the
 # finished tile); judged like the planted faults above, against the spec rows
 # of the tile they were planted on
+set tilespec [dict create]
+foreach b [dict get [spec_load $top/blocks/tile/spec.yaml] blocks] { dict set tilespec $b 1 }
 foreach tf [lsort [glob -nocomplain $top/tests/cases/tile_faults*.tcl]] {
     set i [interp create -safe]
     $i eval {set ::faults {}; proc tile_fault {id spec} { dict set ::faults $id $spec }}
@@ -133,7 +135,9 @@ foreach tf [lsort [glob -nocomplain $top/tests/cases/tile_faults*.tcl]] {
         set seen {}; set caught 0
         foreach r $specrows {
             lassign $r b v c k p
-            if {$b ne $cell || $c ne $check} continue
+            # the finished tile's rows (blocks/tile/spec.yaml names the tile
+            # adder_top; the faults are planted on the stand-in, judged alike)
+            if {$c ne $check || ![dict exists $tilespec $b]} continue
             set key [list $id $v $c $k]
             if {![dict exists $results $key]} continue
             lassign [dict get $results $key] m unit detail

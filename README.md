@@ -85,9 +85,9 @@ parallel jobs (default: all cores).
    `run_drc.py` runs the full deck *with* density; `tile_result.py` writes
    `drc_errors_tile` (all markers) and the kit's measured global densities
    (`density_activ` ... `density_topmetal2`) to `build/results/CELL.tile.tsv`,
-   judged by `blocks/tile/spec.yaml`. Until adder_top exists the tile is a
-   stand-in (`tests/cases/tile_standin.tcl`); planted tile faults are in
-   `tests/cases/tile_faults.tcl`.
+   judged by `blocks/tile/spec.yaml`. The finished tile is `adder_top`; the
+   planted tile faults (`tests/cases/tile_faults.tcl`) run on a small
+   stand-in (`tests/cases/tile_standin.tcl`), judged by the same rows.
 
 ## Tests (`make test`)
 
