@@ -69,12 +69,18 @@ def main(gds, topname, expect, block, out):
     rows = []
     dummies = {"mos": [0, 0], "res": [0, 0]}   # expected, missing
     gate = r["activ"] & r["gatpoly"]
+    # the contract lists one 'ring' line per ring drawn; the check is over the
+    # whole cell, once per kind (measured: once per line took 132 s on the adder)
+    done = set()
     with open(expect) as f:
         for line in f:
             words = line.split()
             if not words or words[0].startswith("#"):
                 continue
             if words[0] == "ring":
+                if words[1] in done:
+                    continue
+                done.add(words[1])
                 n, outside, nres, res_out = ring_check(r, words[1])
                 kind = "nmos" if words[1] == "p" else "pmos"
                 if n > 0 or nres == 0:
