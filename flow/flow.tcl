@@ -88,6 +88,18 @@ proc cmd_units {} {
         append mk "BENCH_RESULTS += $res\n"
         # (a bench may also read its schematic-level faults and its block's hand analysis)
         set extra [glob -nocomplain $::top/tests/cases/schfaults_$blk.tcl $::top/analysis/$blk.tcl]
+        # shared bench procedures (blocks/*/bench_procs.tcl) where the bench sources them, and the schematics
+        # of other blocks this block's schematics place (adder_top: adder, bias)
+        if {[string first bench_procs.tcl [readfile $b]] >= 0} { lappend extra {*}[glob -nocomplain $::top/blocks/*/bench_procs.tcl] }
+        foreach sch [glob -nocomplain [file dirname $b]/*.sch] {
+            foreach {- sym} [regexp -all -inline -line {^C \{([^/{}]+)\.sym\}} [readfile $sch]] {
+                set other [glob -nocomplain $::top/blocks/*/$sym.sch]
+                if {[llength $other] && [file dirname [lindex $other 0]] ne [file dirname $b]} {
+                    lappend extra {*}[glob -nocomplain [file dirname [lindex $other 0]]/*.sch]
+                }
+            }
+        }
+        set extra [lsort -unique $extra]
         append mk "$res: $b [join [glob -nocomplain [file dirname $b]/*.sch [file dirname $b]/*.spice]] [join $extra] \$(PEX_NETLISTS) \$(FLOW_DIR)/bench.tcl \$(BUILD)/bench-mode\n\t\$(FLOW) bench $blk\n"
     }
     writefile [file join $::build units.mk] $mk

@@ -8,7 +8,8 @@
 #   ::vg1 ::vg2      ngspice names of the converters' virtual grounds
 #   ::idd_note       what the supply-current row's figure includes
 #   ::mc_mirrors     {tag path-out path-in type name ...}: mirror ratios in Monte Carlo
-#   ::startup_target final | op, ::startup_probe, ::startup_options (see proc startup)
+#   ::startup_target final | op, ::startup_probe, ::startup_options,
+#   ::startup_timeout (see proc startup)
 # and calls read_design to get k (R0/Rin) and the full-scale span ::fs.
 
 # --- design numbers read back from the netlist (the adder's, also inside a top) ----
@@ -143,13 +144,14 @@ echo \"points \$&length(vin)\" >> results.txt
     return $d
 }
 
-proc linearity {unit corner netfile} {
+# modes: the sweeps to run (a planted fault judged on one input needs one)
+proc linearity {unit corner netfile {modes {sum in1 in2}}} {
     set nl {}; set ve 0.0; set idd {}
     # the three sweeps run side by side
     set decks {}
-    foreach mode {sum in1 in2} { lappend decks [dc_deck $unit $corner $mode $netfile] }
+    foreach mode $modes { lappend decks [dc_deck $unit $corner $mode $netfile] }
     set dirs [run_parallel ${unit}_[viewtag]$corner $decks]
-    foreach mode {sum in1 in2} dir $dirs {
+    foreach mode $modes dir $dirs {
         set d [wrdata_read [file join $dir sweep.txt]]
         set xs [dict get $d vin]; set ys {}
         foreach vo [dict get $d v(vout)] vr [dict get $d v(vref)] { lappend ys [expr {$vo - $vr}] }
@@ -181,7 +183,7 @@ proc linearity {unit corner netfile} {
     }
     set nlmax [tcl::mathfunc::max {*}[dict values $nl]]
     bench::row $unit $::view nonlinearity $corner [format %.4f $nlmax] "%FS" \
-        "sum [format %.4f [dict get $nl sum]] in1 [format %.4f [dict get $nl in1]] in2 [format %.4f [dict get $nl in2]]; FS [format %.4f $::fs] V"
+        "[join [lmap m $modes {format "%s %.4f" $m [dict get $nl $m]}]]; FS [format %.4f $::fs] V"
     bench::row $unit $::view ve_max $corner [format %.4f $ve] mV "max |V(VG)-V(VREF)|, both converters, all sweeps"
     bench::row $unit $::view supply_current $corner [format %.4f [expr {1e6*[tcl::mathfunc::max {*}$idd]}]] uA \
         "$::idd_note (min [format %.4f [expr {1e6*[tcl::mathfunc::min {*}$idd]}]])"
@@ -470,6 +472,16 @@ proc fault_netlist {id spec} {
     return $f
 }
 
+# One deck in build/benches/BLK/NAME/ as bench::run, stopped after secs seconds
+# (an integration that stalls at a 1e-18 s step runs for ever); no results needed.
+proc run_limited {name deck secs} {
+    set dir [file join $::build benches $::blk $name]
+    file delete -force $dir; file mkdir $dir
+    file copy -force [file join [kitdir] libs.tech ngspice .spiceinit] $dir/.spiceinit
+    writefile $dir/deck.spice $deck
+    catch {exec sh -c "cd '$dir' && exec timeout $secs [bench::timer] ngspice -b deck.spice > ngspice.log 2>&1"}
+}
+
 # --- power-up: VDD (and the IBIAS the bias block would give) ramp 0 -> VDD in 10 us ---
 # unit, netfile: a planted fault's rows and netlist (default: the block's own).
 # ::startup_target: "final" (VOUT's own last value: the adder with an ideal IBIAS)
@@ -478,6 +490,8 @@ proc fault_netlist {id spec} {
 # otherwise "settle" at the wrong value). ::startup_probe: a zero-volt source
 # in the reference's output (top: VMIB) whose current is judged the same way
 # (row startup_ibias, 1 % of its operating point, as the bias block's row).
+# ::startup_opcache (optional): dict "unit view corner" -> {vop V iop A}, that
+# operating point when another deck has computed it.
 proc startup {corner {unit ""} {netfile ""}} {
     if {$unit eq ""} { set unit $::blk }
     if {$netfile eq ""} { set netfile $::net }
@@ -500,24 +514,40 @@ echo \"points \$&np\" >> results.txt
     # ::startup_options: integration options tried in turn until one runs the
     # transient through (the adder: one; the top's reference needs more, see its bench)
     set vr [cval $corner vref $::vref]
-    set tried {}
+    set tried {}; unset -nocomplain t
+    set sdir [file join $::build benches $::blk ${pre}startup_[viewtag]$corner]
+    foreach f [glob -nocomplain ${sdir}_try*] { file delete -force $f }
     foreach opt $::startup_options {
+        # a failed try stays beside, as NAME_tryK (its CPU time counts in make timing)
+        if {[llength $tried]} { file rename -force $sdir ${sdir}_try[llength $tried] }
         set b [string map [list ".control" "$opt\n.control"] $body]
         set d [deck $corner $b vin1 2.0 vin2 1.2 netlist $netfile]
         set d [string map [list "VDD VDD 0 $vdd ac 0" "VDD VDD 0 pwl(0 0 10u $vdd)" \
                                 "IB VDDB IBIAS [cval $corner ibias $::ibias]" "IB VDDB IBIAS pwl(0 0 10u [cval $corner ibias $::ibias])" \
                                 "VREFS VREFS 0 $vr" "VREFS VREFS 0 pwl(0 0 10u 0 20u $vr)" \
                                 "V1 VIN1 0 2.0 ac 0" "V1 VIN1 0 pwl(0 0 10u 0 20u 2.0)" "V2 VIN2 0 1.2" "V2 VIN2 0 pwl(0 0 10u 0 20u 1.2)"] $d]
-        bench::run $::blk ${pre}startup_[viewtag]$corner $d
+        if {[llength $::startup_options] > 1} {
+            run_limited ${pre}startup_[viewtag]$corner $d $::startup_timeout
+        } else {
+            bench::run $::blk ${pre}startup_[viewtag]$corner $d
+        }
+        if {![file exists [file join $::build benches $::blk ${pre}startup_[viewtag]$corner tran.txt]]} {
+            lappend tried "$opt: no waveform (stopped after $::startup_timeout s)"; continue
+        }
         set w [wrdata_read [file join $::build benches $::blk ${pre}startup_[viewtag]$corner tran.txt]]
         set t [dict get $w time]; set v [dict get $w v(vout)]
         lappend tried "$opt: [format %.3g [lindex $t end]] s"
         set used [string range $opt 8 end]
         if {[lindex $t end] >= 299e-6} break
     }
-    if {[lindex $t end] < 299e-6} { die "$::blk startup $corner: the transient stopped early with every option ([join $tried {; }]; see its ngspice.log)" }
+    if {![info exists t] || [lindex $t end] < 299e-6} { die "$::blk startup $corner: the transient stopped early with every option ([join $tried {; }]; see its ngspice.log)" }
     set how [expr {[llength $::startup_options] > 1 ? " (integration: $used)" : ""}]
-    if {$::startup_target eq "op"} {
+    if {$::startup_target eq "op" && [info exists ::startup_opcache] && [dict exists $::startup_opcache "$unit $::view $corner"]} {
+        # the operating point a cheaper deck of the bench already computed
+        set r [dict get $::startup_opcache "$unit $::view $corner"]
+        set vf [dict get $r vop]
+        set what "its operating point"
+    } elseif {$::startup_target eq "op"} {
         set ob ".control\nop\nlet vop = v(vout)\necho \"vop \$&vop\" >> results.txt\n"
         if {$probe ne ""} { append ob "let iop = i($probe)\necho \"iop \$&iop\" >> results.txt\n" }
         append ob ".endc"

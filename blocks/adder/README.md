@@ -98,7 +98,8 @@ offset, supply and VREF current, mirrors in place (gain, output resistance),
 step (settling, slew), AC (bandwidth, PSRR at DC and 10 kHz), power-up, supply
 sensitivity, Monte Carlo (mismatch at tt, ss and ff, and process statistics),
 the schematic faults of `tests/cases/schfaults_adder.tcl`, and the hand analysis
-against simulation. `EMSOMA_SHORT=1` runs fewer Monte Carlo points and a coarser
+against simulation. The procedures live in `bench_procs.tcl`, shared with the
+top's bench (`blocks/adder_top/bench.tcl`: the adder biased by its reference). `EMSOMA_SHORT=1` runs fewer Monte Carlo points and a coarser
 DC step.
 
 xschem: the block's own symbols are found by relative name, so open the
