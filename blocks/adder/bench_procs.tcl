@@ -89,9 +89,7 @@ proc run_parallel {name decks} {
     set k 0
     foreach d $decks {
         set dir [file join $::build benches $::blk ${name}_$k]
-        file delete -force $dir; file mkdir $dir
-        file copy -force [file join [kitdir] libs.tech ngspice .spiceinit] $dir/.spiceinit
-        writefile $dir/deck.spice $d
+        bench::deckdir $dir $d
         lappend pipes [open "|sh -c {cd '$dir' && exec [bench::timer] ngspice -b deck.spice > ngspice.log 2>&1}" r]
         lappend dirs $dir
         incr k
@@ -387,8 +385,9 @@ proc montecarlo {tag corner libs n} {
     set h [expr {($n + 1)/2}]
     set decks {}
     foreach {a b} [list 0 $h $h $n] {
+        # warm start: each run's operating point from the nominal one (flow/bench.tcl)
         set body ".control
-let n = $a
+[bench::mc_warm]let n = $a
 while n < $b
   let seed = n + 1
   setseed \$&seed
@@ -406,7 +405,7 @@ $mm
 end
 echo \"done 1\" >> results.txt
 .endc"
-        set d [deck $corner $body mc $libs vin1_ac 1]
+        set d [deck $corner $body mc $libs vin1_ac 1 extra [bench::mc_include]]
         lappend decks [string map [list "V2 VIN2 0 $::vref" "V2 VIN2 0 $::vref ac 1 90"] $d]
     }
     set raw ""
