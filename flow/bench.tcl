@@ -95,7 +95,8 @@ proc bench::timer {} {
 # the adder (schematic, tt, 4 runs): 41 s -> 16 s, figures equal to 6 digits.
 proc bench::mc_include {} { return ".include nodeset.inc" }
 proc bench::mc_warm {} {
-    return "op\nwrnodev nodeset.inc\nshell sed -i s/^.ic/.nodeset/ nodeset.inc\n"
+    # (back to the const plot: the loop's counters must outlive every analysis's plot)
+    return "op\nwrnodev nodeset.inc\nshell sed -i s/^.ic/.nodeset/ nodeset.inc\nsetplot const\n"
 }
 proc bench::deckdir {dir deck} {
     file delete -force $dir
