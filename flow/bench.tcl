@@ -87,16 +87,18 @@ proc bench::timer {} {
     return {}
 }
 
-# Monte Carlo warm start: every deck folder holds a nodeset.inc (empty at
-# first). A Monte Carlo deck includes it (bench::mc_include in its netlist),
-# solves the operating point once and writes it there as .nodeset lines
-# (bench::mc_warm in its .control, before the loop): each mc_source re-reads
-# the netlist and starts its operating point from the nominal one. Measured on
-# the adder (schematic, tt, 4 runs): 41 s -> 16 s, figures equal to 6 digits.
-proc bench::mc_include {} { return ".include nodeset.inc" }
+# Monte Carlo warm start: a deck of its own solves the nominal operating
+# point and writes it as .nodeset lines (bench::mc_warm in its .control, into
+# its folder's nodeset.inc); the Monte Carlo decks include that file
+# (bench::mc_include FILE in their netlist), so each run's operating point
+# starts from the nominal one. It must exist when the deck is first read:
+# mc_source re-reads the stored deck, not the files it includes (measured: a
+# nodeset written inside the Monte Carlo deck itself changed nothing).
+# Adder, schematic, tt, 12 runs: 119.5 s -> 56.3 s CPU, figures equal to 5 digits.
+# On an extraction it costs time instead (blocks/adder/bench_procs.tcl montecarlo).
+proc bench::mc_include {file} { return ".include $file" }
 proc bench::mc_warm {} {
-    # (back to the const plot: the loop's counters must outlive every analysis's plot)
-    return "op\nwrnodev nodeset.inc\nshell sed -i s/^.ic/.nodeset/ nodeset.inc\nsetplot const\n"
+    return "op\nwrnodev nodeset.inc\nshell sed -i s/^.ic/.nodeset/ nodeset.inc\necho \"done 1\" >> results.txt\n"
 }
 proc bench::deckdir {dir deck} {
     file delete -force $dir

@@ -383,11 +383,20 @@ proc montecarlo {tag corner libs n} {
     # from it by the nonlinearity, below 0.05 %)
     # the runs are split in two ngspice processes (runs 0..h-1 and h..n-1, seed = run + 1)
     set h [expr {($n + 1)/2}]
+    # warm start on the schematic: each run's operating point from the nominal
+    # one (flow/bench.tcl). Not on an extraction: there the 600-odd .nodeset
+    # lines made an operating point slower (adder_top, tt: 10-16 s cold,
+    # 25-36 s warm, measured)
+    set extra {}
+    if {$::view eq "schematic"} {
+        set wname mc_[viewtag]${tag}_warm
+        bench::run $::blk $wname [deck $corner ".control\n[bench::mc_warm].endc" mc $libs vin1_ac 1]
+        set extra [bench::mc_include [file join $::build benches $::blk $wname nodeset.inc]]
+    }
     set decks {}
     foreach {a b} [list 0 $h $h $n] {
-        # warm start: each run's operating point from the nominal one (flow/bench.tcl)
         set body ".control
-[bench::mc_warm]let n = $a
+let n = $a
 while n < $b
   let seed = n + 1
   setseed \$&seed
@@ -405,7 +414,7 @@ $mm
 end
 echo \"done 1\" >> results.txt
 .endc"
-        set d [deck $corner $body mc $libs vin1_ac 1 extra [bench::mc_include]]
+        set d [deck $corner $body mc $libs vin1_ac 1 extra $extra]
         lappend decks [string map [list "V2 VIN2 0 $::vref" "V2 VIN2 0 $::vref ac 1 90"] $d]
     }
     set raw ""
