@@ -77,3 +77,23 @@ kit ihp-sg13g2 0.3.0). Each line says what we saw and where the flow handles it.
   an array core inside a ring cell that holds the well needs its own p-well and
   nBuLay paint, or its NMOS get the substrate as bulk (the body effect came back
   in the adder's extraction).
+- *KLayout flat LVS and net names* (issue 7): in the kit deck's flat mode a
+  net is named by its label text alone, not by the path of the cell holding the
+  label. A schematic that prefixes a placed block's nets (XA's T13_m -> A_T13_m)
+  matched adder_top's 23 parallel unit nets only by guessing
+  (MatchWithWarning). flow/common.tcl keeps the inner net names of laid-out
+  blocks unprefixed; `--run_mode=deep` was no help (370 against 372 devices).
+- *ngspice mc_source* re-reads the deck it stored, not the files the deck
+  includes: a .nodeset file written inside a Monte Carlo deck (wrnodev) is not
+  seen by the next run. Written by a deck of its own before, it halves the
+  adder's schematic Monte Carlo (119.5 -> 56.3 s for 12 runs); on an extraction
+  (627 nodesets) an operating point took 25-36 s instead of 10-16 s.
+- *isolbox diode in transients*: the adder_top extraction's start-up at ss,
+  -40 C stops with "timestep too small" on the isolbox's dpwdnw diode with
+  gear/trtol 2 and runs into the time limit with gear/trtol 1, itl4 50; gear,
+  trtol 2, itl4 100, chgtol 1e-15 ran it through in 74 s (one try, measured).
+- *KLayout fill_region* (flow/fill.py): with a free origin each polygon of the
+  region (and each later pass) gets its own origin, so two fillers across a
+  thin cut of the region can land closer than the filler space (two Metal2
+  fillers 0.395 apart on adder_top, M2Fil.b). fill.py drops the smaller array
+  of such a pair.
