@@ -98,6 +98,35 @@ parameter changed, or edited in Magic on a copy) and run through the same
 checks; a fault passes only when the check it names *fails* under the good
 cell's limits (and, for DRC, the named rule fired).
 
+## Time of `make test`
+
+The brief's budget is 60 minutes on a 2-core machine. That is **not met
+yet** (issue 7 stays open on it).
+
+| run | when | wall | result |
+|---|---|---|---|
+| clean clone, 8 cores (`.ci/run`, NPROC 8) | 2026-12-16, before adder_top | 28.5 min (97 min CPU) | 1151 passed, 0 failed |
+| clean clone pinned to 2 cores (`taskset -c 0,1`, NPROC 2), the other 6 cores busy with a `make` | 2026-12-16, with adder_top's layout | 81 min | 966 passed, 201 failed: the adder's bench stopped at its 60-minute step limit |
+
+Shares of the 2-core run (`make timing`, seconds of each step; steps run two
+at a time):
+
+| step | s | share |
+|---|---|---|
+| bench bias (in parallel with the adder's, which stopped at 3600 s) | 3369 | 59 % |
+| bench mirrors | 630 | 11 % |
+| lvs (85 cells and faults) | 541 | 9.5 % |
+| drc (one run, 44 cells) | 372 | 6.5 % |
+| tile (adder_top: fill and the full deck with density) | 318 | 5.6 % |
+| pex (50 cells) | 219 | 3.8 % |
+| draw, structure, tile faults, the rest | 270 | 4.7 % |
+
+Recorded ngspice CPU in that run was adder 3382 s, bias 1280 s and mirrors
+892 s. On 8 cores the adder short bench was 2632 s; the Monte Carlo warm
+start since then takes about 390 s off it (its Monte Carlo went from 713 to
+325 s). What remains is the adder's and the reference's short benches: about
+1 h of ngspice CPU between them.
+
 ## Corners
 
 | name | MOS | rppd | T | VDD |
