@@ -154,9 +154,9 @@ higher-sheet resistor (rhigh, outside the brief's device set).
 |---|---|---|
 | hand_rin_err | -0.00 % | sim 7.832e+06 vs hand 7.832e+06 (netlist Rin vs hand) |
 | hand_r0_err | 0.00 % | sim 2.937e+06 vs hand 2.937e+06 (netlist R0 vs hand) |
-| hand_bw_err | 13.58 % | sim 71.28 vs hand 62.76 (bandwidth kHz) |
-| hand_gain_sigma_err | 11.34 % | sim 0.2487 vs hand 0.2234 (Monte Carlo gain sigma %, VIN1) |
-| hand_offset_sigma_err | 14.63 % | sim 21.08 vs hand 18.39 (Monte Carlo output offset sigma mV) |
+| hand_bw_err | 11.68 % | sim 70.09 vs hand 62.76 (bandwidth kHz) |
+| hand_gain_sigma_err | 18.84 % | sim 0.2655 vs hand 0.2234 (Monte Carlo gain sigma %, VIN1) |
+| hand_offset_sigma_err | -3.32 % | sim 17.78 vs hand 18.39 (Monte Carlo output offset sigma mV) |
 | hand_idd_err | 1.03 % | sim 2.627 vs hand 2.6 (supply current uA) |
 | hand_ve_noiso_err | 13.33 % | sim 28.63 vs hand 25.26 (v_e with the body effect (isolation removed), mV) |
 
@@ -177,9 +177,9 @@ Beyond 20 %, with the reason:
 
 | fault | corner | ve_max mV (limit 5) | gain_err_in1 % (limit +-0.5) | nonlinearity % FS (limit 0.1) |
 |---|---|---|---|---|
-| adder_noiso | tt | 28.6258 | -1.3588 | 0.0557 |
-| adder_noiso | ss_m40_3v0 | 34.3375 | -91.1082 | 10.7687 |
-| adder_mirror_half_w | tt | 0.2594 | -49.5468 | 0.1332 |
-| adder_mirror_half_w | ss_m40_3v0 | 0.0904 | -49.4092 | 0.1387 |
+| adder_noiso | tt | 28.6258 | -1.3596 | 0.0547 |
+| adder_noiso | ss_m40_3v0 | 34.3398 | -90.9764 | 10.5005 |
+| adder_mirror_half_w | tt | 0.2594 | -49.5463 | 0.1305 |
+| adder_mirror_half_w | ss_m40_3v0 | 0.0904 | -49.4088 | 0.1364 |
 
 The specification rows of the adder, all corners, are in blocks/adder/datasheet.md.

@@ -26,65 +26,169 @@ analysis that fixed every size and limit is analysis/REPORT.md; the schematics a
 | VOUT | output | high impedance (R0 = 2.94 Mohm to VREF): load at most 0.5 pF, no DC load (more than 1 Gohm); buffer it for anything else |
 | IBIAS | bias current input | 500 nA +-15 % flowing in (the bias block's IOUT); the pin sits at 0.723 V (tt) |
 
-## Specification (schematic view, all corners)
+## Layout
+
+blocks/adder/layout.tcl draws the adder whole from the library (emsoma::mosarray unit stacks in guard rings,
+rppd arrays, the V/I converter as one sub-block placed twice, the PMOS cascodes in their own n-wells) and routes
+it on emsoma::block's two-sided spine. Bounding box 562.3 x 495.6 um = 0.2787 mm2 (the hand estimate was 0.048 mm2:
+blocks/adder/README.md says where the area goes). Kit DRC (full deck) 0 markers, KLayout LVS matched with pins
+and sizes (the isolated wells as the kit's isolbox with their drawn area), guard rings and dummies checked
+(rows below). Magic's extraction with parasitic capacitance is build/adder/pex/adder.spice (subcircuit adder,
+same pins as the schematic); the benches run on it at tt, ss_m40_3v0 and ff_125_3v6 (view pex).
+
+![the adder's layout: converters and NMOS stacks right of the spine, rppd arrays and the PMOS cascodes' wells left](datasheet/layout.png)
+
+*the adder's layout: converters and NMOS stacks right of the spine, rppd arrays and the PMOS cascodes' wells left*
+
+## Extracted layout beside the schematic
+
+| figure | unit | corner | schematic | extracted (pex) | limit |
+|---|---|---|---|---|---|
+| nonlinearity | %FS | tt | 0.0116 | 0.0104 | <= 0.1 |
+| nonlinearity | %FS | ss_m40_3v0 | 0.0236 | 0.0216 | <= 0.1 |
+| nonlinearity | %FS | ff_125_3v6 | 0.0197 | 0.0155 | <= 0.1 |
+| gain_err_in1 | % | tt | -0.156 | -0.1607 | +-0.5 |
+| gain_err_in1 | % | ss_m40_3v0 | -0.1613 | -0.1703 | +-0.5 |
+| gain_err_in1 | % | ff_125_3v6 | -0.1562 | -0.1581 | +-0.5 |
+| gain_err_in2 | % | tt | -0.156 | -0.1607 | +-0.5 |
+| gain_err_in2 | % | ss_m40_3v0 | -0.1613 | -0.1703 | +-0.5 |
+| gain_err_in2 | % | ff_125_3v6 | -0.1562 | -0.1581 | +-0.5 |
+| ve_max | mV | tt | 0.2593 | 0.2594 | <= 5 |
+| ve_max | mV | ss_m40_3v0 | 0.0905 | 0.0905 | <= 5 |
+| ve_max | mV | ff_125_3v6 | 0.4669 | 0.4716 | <= 5 |
+| out_span | V | tt | 2.023 | 2.023 | 2.005-2.045 |
+| out_span | V | ss_m40_3v0 | 2.022 | 2.022 | 2.005-2.045 |
+| out_span | V | ff_125_3v6 | 2.023 | 2.023 | 2.005-2.045 |
+| supply_current | uA | tt | 2.627 | 2.627 | <= 2.9 |
+| supply_current | uA | ss_m40_3v0 | 2.62 | 2.621 | <= 2.9 |
+| supply_current | uA | ff_125_3v6 | 2.644 | 2.645 | <= 2.9 |
+| offset | mV | tt | -1.022 | -0.9825 | +-5 |
+| offset | mV | ss_m40_3v0 | -0.1166 | -0.0581 | +-5 |
+| offset | mV | ff_125_3v6 | -1.792 | -1.759 | +-5 |
+| mirror_gain_err_p1 | % | tt | 2.000e-03 | 2.000e-03 | +-0.2 |
+| mirror_gain_err_p1 | % | ss_m40_3v0 | 2.000e-03 | 2.000e-03 | +-0.2 |
+| mirror_gain_err_p1 | % | ff_125_3v6 | -0.0617 | -0.0617 | +-0.2 |
+| mirror_gain_err_p2 | % | tt | 2.000e-03 | 2.000e-03 | +-0.2 |
+| mirror_gain_err_p2 | % | ss_m40_3v0 | 2.000e-03 | 2.000e-03 | +-0.2 |
+| mirror_gain_err_p2 | % | ff_125_3v6 | -0.0646 | -0.0657 | +-0.2 |
+| mirror_gain_err_n | % | tt | -2.200e-03 | -2.100e-03 | +-0.2 |
+| mirror_gain_err_n | % | ss_m40_3v0 | -5.500e-03 | -6.300e-03 | +-0.2 |
+| mirror_gain_err_n | % | ff_125_3v6 | 1.000e-03 | 1.000e-03 | +-0.2 |
+| settle_rise | us | tt | 38.48 | 40.49 | <= 50 |
+| settle_rise | us | ss_m40_3v0 | 34.09 | 36.1 | <= 50 |
+| settle_rise | us | ff_125_3v6 | 47.28 | 49.28 | <= 50 |
+| settle_fall | us | tt | 37.23 | 33.74 | <= 50 |
+| settle_fall | us | ss_m40_3v0 | 33.84 | 30.93 | <= 50 |
+| settle_fall | us | ff_125_3v6 | 44.43 | 43.94 | <= 50 |
+| slew_rise | V/us | tt | 0.1189 | 0.1128 | >= 0.1 |
+| slew_rise | V/us | ss_m40_3v0 | 0.1219 | 0.1147 | >= 0.1 |
+| slew_rise | V/us | ff_125_3v6 | 0.1076 | 0.1033 | >= 0.1 |
+| slew_fall | V/us | tt | 0.1286 | 0.1221 | >= 0.1 |
+| slew_fall | V/us | ss_m40_3v0 | 0.1313 | 0.1238 | >= 0.1 |
+| slew_fall | V/us | ff_125_3v6 | 0.1163 | 0.1117 | >= 0.1 |
+| bandwidth | kHz | tt | 70.09 | 65.18 | >= 50 |
+| bandwidth | kHz | ss_m40_3v0 | 71.23 | 64.75 | >= 50 |
+| bandwidth | kHz | ff_125_3v6 | 62.65 | 59.42 | >= 50 |
+| psrr_dc | dB | tt | 88.22 | 90.25 | >= 60 |
+| psrr_dc | dB | ss_m40_3v0 | 74.79 | 74.76 | >= 60 |
+| psrr_dc | dB | ff_125_3v6 | 87.8 | 98.58 | >= 60 |
+| psrr_10k | dB | tt | 29.59 | 26.1 | >= 25 |
+| psrr_10k | dB | ss_m40_3v0 | 29.78 | 25.54 | >= 25 |
+| psrr_10k | dB | ff_125_3v6 | 27.39 | 26.03 | >= 25 |
+| gain_err_sigma_in1 | % | mc_tt | 0.2655 | 0.2684 | <= 0.5 |
+| gain_err_sigma_in1 | % | mc_ss_m40_3v0 | 0.2308 | 0.2954 | <= 0.5 |
+| gain_err_sigma_in1 | % | mc_ff_125_3v6 | 0.1939 | 0.2281 | <= 0.5 |
+| gain_err_sigma_in2 | % | mc_tt | 0.2697 | 0.3297 | <= 0.5 |
+| gain_err_sigma_in2 | % | mc_ss_m40_3v0 | 0.2979 | 0.3611 | <= 0.5 |
+| gain_err_sigma_in2 | % | mc_ff_125_3v6 | 0.2519 | 0.2833 | <= 0.5 |
+
+## Specification (schematic, extracted layout and layout views)
 
 | block | parameter | view | min | typ | max | unit | limit min | limit max | brief | corners | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | adder | supply_sensitivity | schematic | 0.0133 | 0.0133 | 0.0133 | %FS | - | 0.1 | supply 3.0-3.6 V | tt | PASS |
-| adder | supply_current | schematic | 2.62 | 2.627 | 2.644 | uA | - | 2.9 | total current <= 4 uA (adder + bias block) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| adder | supply_current | schematic | 2.62 | 2.627 | 2.644 | uA | - | 2.8 | total current <= 4 uA (adder + bias block) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
 | adder | out_span | schematic | 2.022 | 2.023 | 2.023 | V | 2.005 | 2.045 | inputs 0.3-3.0 V | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| adder | nonlinearity | schematic | 7.300e-03 | 0.0119 | 0.0383 | %FS | - | 0.1 | sum nonlinearity <= 0.1 % of full scale (10-bit) | ff_125_3v6, ff_125_3v6_vref0v70, fs_27_3v3, sf_27_3v3, ss_m40_3v0, ss_m40_3v0_vref0v80, ssbcs_m40_3v0_ib425, tt, tt_27_3v0, tt_27_3v6, tt_ib425, tt_ib575 | PASS |
-| adder | ve_max | schematic | 0.0905 | 0.2593 | 0.475 | mV | - | 5.0 | virtual-ground excursion <= 5 mV | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| adder | mirror_sigma_p1 | schematic | 0.3785 | 0.3785 | 0.3785 | % | - | 0.5 | mirror gain error <= 0.5 % at 1 sigma | mc_tt | PASS |
-| adder | mirror_sigma_p2 | schematic | 0.4091 | 0.4091 | 0.4091 | % | - | 0.5 | mirror gain error <= 0.5 % at 1 sigma | mc_tt | PASS |
-| adder | mirror_sigma_n | schematic | 0.4326 | 0.4326 | 0.4326 | % | - | 0.5 | mirror gain error <= 0.5 % at 1 sigma | mc_tt | PASS |
-| adder | mirror_sigma_m78 | schematic | 0.3958 | 0.3958 | 0.3958 | % | - | 0.5 | mirror gain error <= 0.5 % at 1 sigma | mc_tt | PASS |
-| adder | mirror_sigma_m56 | schematic | 0.4453 | 0.4453 | 0.4453 | % | - | 0.5 | mirror gain error <= 0.5 % at 1 sigma | mc_tt | PASS |
-| adder | mirror_sigma_max | schematic | 0.3791 | 0.5189 | 0.5189 | % | - | 0.6 | mirror gain error <= 0.5 % at 1 sigma | mc_ff_125_3v6, mc_ss_m40_3v0 | PASS |
-| adder | bandwidth | schematic | 64.72 | 71.28 | 71.49 | kHz | 50 | - | bandwidth >= 50 kHz | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| adder | nonlinearity_ibias | schematic | 0.0127 | 0.0128 | 0.0383 | %FS | - | 0.1 | reference current 500 nA +-15 % from -40 to 125 C (blocks/bias/spec.yaml) | ssbcs_m40_3v0_ib425, tt_ib425, tt_ib575 | PASS |
-| adder | startup | schematic | 106.5 | 111.3 | 118.2 | us | - | 150 | start-up <= 100 us | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder | nonlinearity | schematic | 7.100e-03 | 0.0116 | 0.0368 | %FS | - | 0.1 | sum nonlinearity <= 0.1 % of full scale (10-bit) | ff_125_3v6, ff_125_3v6_vref0v70, fs_27_3v3, sf_27_3v3, ss_m40_3v0, ss_m40_3v0_vref0v80, ssbcs_m40_3v0_ib425, tt, tt_27_3v0, tt_27_3v6, tt_ib425, tt_ib575 | PASS |
+| adder | ve_max | schematic | 0.0905 | 0.2593 | 0.4669 | mV | - | 5.0 | virtual-ground excursion <= 5 mV | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| adder | mirror_sigma_p1 | schematic | 0.3142 | 0.3142 | 0.3142 | % | - | 0.5 | mirror gain error <= 0.5 % at 1 sigma | mc_tt | PASS |
+| adder | mirror_sigma_p2 | schematic | 0.3986 | 0.3986 | 0.3986 | % | - | 0.5 | mirror gain error <= 0.5 % at 1 sigma | mc_tt | PASS |
+| adder | mirror_sigma_n | schematic | 0.4168 | 0.4168 | 0.4168 | % | - | 0.5 | mirror gain error <= 0.5 % at 1 sigma | mc_tt | PASS |
+| adder | mirror_sigma_m78 | schematic | 0.3985 | 0.3985 | 0.3985 | % | - | 0.5 | mirror gain error <= 0.5 % at 1 sigma | mc_tt | PASS |
+| adder | mirror_sigma_m56 | schematic | 0.4136 | 0.4136 | 0.4136 | % | - | 0.5 | mirror gain error <= 0.5 % at 1 sigma | mc_tt | PASS |
+| adder | mirror_sigma_max | schematic | 0.3847 | 0.4923 | 0.4923 | % | - | 0.6 | mirror gain error <= 0.5 % at 1 sigma | mc_ff_125_3v6, mc_ss_m40_3v0 | PASS |
+| adder | bandwidth | schematic | 62.65 | 70.09 | 71.23 | kHz | 50 | - | bandwidth >= 50 kHz | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| adder | nonlinearity_ibias | schematic | 0.0122 | 0.0125 | 0.0368 | %FS | - | 0.1 | reference current 500 nA +-15 % from -40 to 125 C (blocks/bias/spec.yaml) | ssbcs_m40_3v0_ib425, tt_ib425, tt_ib575 | PASS |
+| adder | startup | schematic | 118.6 | 121.1 | 125.1 | us | - | 150 | start-up <= 100 us | ff_125_3v6, ss_m40_3v0, tt | PASS |
 | adder | area_estimate | schematic | 0.04978 | 0.04978 | 0.04978 | mm2 | - | 0.05 | area <= 0.04 mm^2 | tt | PASS |
 | adder | gain_err_in1 | schematic | -0.1613 | -0.156 | -0.156 | % | -0.5 | 0.5 | - (the gain error of each input; systematic part within one mirror's 1-sigma budget) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
 | adder | gain_err_in2 | schematic | -0.1613 | -0.156 | -0.156 | % | -0.5 | 0.5 | - (the gain error of each input) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| adder | gain_err_sigma_in1 | schematic | 4.500e-03 | 0.2487 | 0.2936 | % | - | 0.5 | - (follows from the mirror row: G = 1 + (e_XMP + e_XMD + e_XMN + e_M78)/2, four mirrors at 0.5 % give 0.5 %) | mc_ff_125_3v6, mc_process, mc_ss_m40_3v0, mc_tt | PASS |
-| adder | gain_err_sigma_in2 | schematic | 4.700e-03 | 0.2825 | 0.2998 | % | - | 0.5 | - (as gain_err_sigma_in1) | mc_ff_125_3v6, mc_process, mc_ss_m40_3v0, mc_tt | PASS |
+| adder | gain_err_sigma_in1 | schematic | 5.700e-03 | 0.2308 | 0.2655 | % | - | 0.5 | - (follows from the mirror row: G = 1 + (e_XMP + e_XMD + e_XMN + e_M78)/2, four mirrors at 0.5 % give 0.5 %) | mc_ff_125_3v6, mc_process, mc_ss_m40_3v0, mc_tt | PASS |
+| adder | gain_err_sigma_in2 | schematic | 5.900e-03 | 0.2697 | 0.2979 | % | - | 0.5 | - (as gain_err_sigma_in1) | mc_ff_125_3v6, mc_process, mc_ss_m40_3v0, mc_tt | PASS |
 | adder | offset | schematic | -1.792 | -1.022 | -0.1166 | mV | -5 | 5 | - (systematic offset; the best-fit line of the nonlinearity row removes it) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| adder | offset_sigma | schematic | 15.05 | 21.08 | 23.71 | mV | - | 30 | - (the bias currents are removed by mirrors: their mismatch, about 8 nA, lands in R0; hand 18 mV; trim it at the system level) | mc_ff_125_3v6, mc_ss_m40_3v0, mc_tt | PASS |
-| adder | psrr_dc | schematic | 74.81 | 88.58 | 88.75 | dB | 60 | - | - (0.6 V of supply change moves VOUT by less than 1 LSB, 2 mV) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| adder | psrr_10k | schematic | 28.55 | 30.88 | 31.01 | dB | 25 | - | - (set by the isolated wells' junction capacitance to the VDD-tied isolation of the A and B wells: 35 mV of 10 kHz ripple gives 1 LSB; tying that isolation to X gives 37-41 dB but 1.2 nA per well of substrate leakage out of X at 125 C, a 12 mV offset) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| adder | settle_rise | schematic | 32.09 | 36.48 | 44.68 | us | - | 50 | - (a 50 kHz single pole settles to 0.1 % in 22 us; the converter's cross-coupled loop, A and B nodes with 2 pF of mismatch-sized gates on 1.7 uS, rings near 80 kHz with 5-7 % overshoot: 50 us) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| adder | settle_fall | schematic | 31.44 | 34.83 | 41.63 | us | - | 50 | - (as settle_rise) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| adder | slew_rise | schematic | 0.1124 | 0.123 | 0.1252 | V/us | 0.1 | - | - (a full-scale 2 V output step within 20 us) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| adder | slew_fall | schematic | 0.1196 | 0.1316 | 0.1338 | V/us | 0.1 | - | - (as slew_rise) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| adder | offset_sigma | schematic | 11.5 | 17.78 | 17.81 | mV | - | 30 | - (the bias currents are removed by mirrors: their mismatch, about 8 nA, lands in R0; hand 18 mV; trim it at the system level) | mc_ff_125_3v6, mc_ss_m40_3v0, mc_tt | PASS |
+| adder | psrr_dc | schematic | 74.79 | 88.22 | 88.39 | dB | 60 | - | - (0.6 V of supply change moves VOUT by less than 1 LSB, 2 mV) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| adder | psrr_10k | schematic | 27.39 | 29.59 | 29.78 | dB | 25 | - | - (set by the isolated wells' junction capacitance to the VDD-tied isolation of the A and B wells: 35 mV of 10 kHz ripple gives 1 LSB; tying that isolation to X gives 37-41 dB but 1.2 nA per well of substrate leakage out of X at 125 C, a 12 mV offset) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| adder | settle_rise | schematic | 34.09 | 38.48 | 47.28 | us | - | 50 | - (a 50 kHz single pole settles to 0.1 % in 22 us; the converter's cross-coupled loop, A and B nodes with 2 pF of mismatch-sized gates on 1.7 uS, rings near 80 kHz with 5-7 % overshoot: 50 us) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| adder | settle_fall | schematic | 33.84 | 37.23 | 44.43 | us | - | 50 | - (as settle_rise) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| adder | slew_rise | schematic | 0.1076 | 0.1189 | 0.1219 | V/us | 0.1 | - | - (a full-scale 2 V output step within 20 us) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| adder | slew_fall | schematic | 0.1163 | 0.1286 | 0.1313 | V/us | 0.1 | - | - (as slew_rise) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
 | adder | mirror_gain_err_p1 | schematic | -0.0617 | 2.000e-03 | 2.000e-03 | % | -0.2 | 0.2 | - (systematic part of the mirror gain error) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
 | adder | mirror_gain_err_p2 | schematic | -0.0646 | 2.000e-03 | 2.000e-03 | % | -0.2 | 0.2 | - (systematic part of the mirror gain error) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
 | adder | mirror_gain_err_n | schematic | -5.500e-03 | -2.200e-03 | 1.000e-03 | % | -0.2 | 0.2 | - (systematic part of the mirror gain error) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| adder | mirror_rout_p | schematic | 9.877 | 21.62 | 22.54 | Gohm | 1.0 | - | - (R0 = 2.9 Mohm in parallel: 1 Gohm costs 0.3 % of gain, and its change with the current bends the transfer) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| adder | mirror_rout_p | schematic | 9.816 | 21.62 | 22.54 | Gohm | 1.0 | - | - (R0 = 2.9 Mohm in parallel: 1 Gohm costs 0.3 % of gain, and its change with the current bends the transfer) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
 | adder | mirror_rout_n | schematic | 6.13 | 6.584 | 7.175 | Gohm | 1.0 | - | - (as mirror_rout_p) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
 | adder | hand_rin_err | schematic | 0 | 0 | 0 | % | -0.1 | 0.1 | - (the schematic is the analysis' design) | tt | PASS |
 | adder | hand_r0_err | schematic | 0 | 0 | 0 | % | -0.1 | 0.1 | - (the schematic is the analysis' design) | tt | PASS |
 | adder | hand_idd_err | schematic | 1.03 | 1.03 | 1.03 | % | -20 | 20 | hand figures within 20 % of simulation | tt | PASS |
-| adder | hand_bw_err | schematic | 13.58 | 13.58 | 13.58 | % | -20 | 20 | hand figures within 20 % of simulation | tt | PASS |
+| adder | hand_bw_err | schematic | 11.68 | 11.68 | 11.68 | % | -20 | 20 | hand figures within 20 % of simulation | tt | PASS |
 | adder | hand_ve_noiso_err | schematic | 13.33 | 13.33 | 13.33 | % | -20 | 20 | hand figures within 20 % of simulation | tt | PASS |
-| adder | hand_gain_sigma_err | schematic | 11.34 | 11.34 | 11.34 | % | -30 | 30 | hand figures within 20 % of simulation | tt | PASS |
-| adder | hand_offset_sigma_err | schematic | 14.63 | 14.63 | 14.63 | % | -30 | 30 | hand figures within 20 % of simulation | tt | PASS |
+| adder | hand_gain_sigma_err | schematic | 18.84 | 18.84 | 18.84 | % | -30 | 30 | hand figures within 20 % of simulation | tt | PASS |
+| adder | hand_offset_sigma_err | schematic | -3.32 | -3.32 | -3.32 | % | -30 | 30 | hand figures within 20 % of simulation | tt | PASS |
+| adder | out_span | pex | 2.022 | 2.023 | 2.023 | V | 2.005 | 2.045 | inputs 0.3-3.0 V | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder | nonlinearity | pex | 0.0104 | 0.0104 | 0.0216 | %FS | - | 0.1 | sum nonlinearity <= 0.1 % of full scale (10-bit) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder | gain_err_in1 | pex | -0.1703 | -0.1607 | -0.1581 | % | -0.5 | 0.5 | - (the gain error of each input; systematic part within one mirror's 1-sigma budget) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder | gain_err_in2 | pex | -0.1703 | -0.1607 | -0.1581 | % | -0.5 | 0.5 | - (the gain error of each input) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder | ve_max | pex | 0.0905 | 0.2594 | 0.4716 | mV | - | 5.0 | virtual-ground excursion <= 5 mV | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder | supply_current | pex | 2.621 | 2.627 | 2.645 | uA | - | 2.9 | total current <= 4 uA (adder + bias block) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder | offset | pex | -1.759 | -0.9825 | -0.0581 | mV | -5 | 5 | - (systematic offset; the best-fit line of the nonlinearity row removes it) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder | mirror_gain_err_p1 | pex | -0.0617 | 2.000e-03 | 2.000e-03 | % | -0.2 | 0.2 | - (systematic part of the mirror gain error) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder | mirror_gain_err_p2 | pex | -0.0657 | 2.000e-03 | 2.000e-03 | % | -0.2 | 0.2 | - (systematic part of the mirror gain error) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder | mirror_gain_err_n | pex | -6.300e-03 | -2.100e-03 | 1.000e-03 | % | -0.2 | 0.2 | - (systematic part of the mirror gain error) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder | mirror_rout_p | pex | 9.877 | 21.62 | 22.54 | Gohm | 1.0 | - | - (R0 = 2.9 Mohm in parallel: 1 Gohm costs 0.3 % of gain, and its change with the current bends the transfer) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder | mirror_rout_n | pex | 5.178 | 5.904 | 6.809 | Gohm | 1.0 | - | - (as mirror_rout_p) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder | settle_rise | pex | 36.1 | 40.49 | 49.28 | us | - | 50 | - (a 50 kHz single pole settles to 0.1 % in 22 us; the converter's cross-coupled loop, A and B nodes with 2 pF of mismatch-sized gates on 1.7 uS, rings near 80 kHz with 5-7 % overshoot: 50 us) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder | settle_fall | pex | 30.93 | 33.74 | 43.94 | us | - | 50 | - (as settle_rise) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder | slew_rise | pex | 0.1033 | 0.1128 | 0.1147 | V/us | 0.1 | - | - (a full-scale 2 V output step within 20 us) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder | slew_fall | pex | 0.1117 | 0.1221 | 0.1238 | V/us | 0.1 | - | - (as slew_rise) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder | bandwidth | pex | 59.42 | 65.18 | 65.18 | kHz | 50 | - | bandwidth >= 50 kHz | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder | psrr_dc | pex | 74.76 | 90.25 | 98.58 | dB | 60 | - | - (0.6 V of supply change moves VOUT by less than 1 LSB, 2 mV) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder | psrr_10k | pex | 25.54 | 26.1 | 26.1 | dB | 25 | - | - (set by the isolated wells' junction capacitance to the VDD-tied isolation of the A and B wells: 35 mV of 10 kHz ripple gives 1 LSB; tying that isolation to X gives 37-41 dB but 1.2 nA per well of substrate leakage out of X at 125 C, a 12 mV offset) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder | gain_err_sigma_in1 | pex | 0.2281 | 0.2684 | 0.2954 | % | - | 0.5 | - (follows from the mirror row: G = 1 + (e_XMP + e_XMD + e_XMN + e_M78)/2, four mirrors at 0.5 % give 0.5 %) | mc_ff_125_3v6, mc_ss_m40_3v0, mc_tt | PASS |
+| adder | gain_err_sigma_in2 | pex | 0.2833 | 0.3297 | 0.3611 | % | - | 0.5 | - (as gain_err_sigma_in1) | mc_ff_125_3v6, mc_ss_m40_3v0, mc_tt | PASS |
+| adder | drc_errors | layout | 0 | 0 | 0 | count | - | 0 | 0 | - | PASS |
+| adder | lvs | layout | match | match | match | - | match | match | match with pins and device sizes, no black boxes | - | PASS |
+| adder | gates_outside_ring_p | layout | 0 | 0 | 0 | count | - | 0 | 0 (guard rings everywhere) | - | PASS |
+| adder | gates_outside_ring_n | layout | 0 | 0 | 0 | count | - | 0 | 0 (guard rings everywhere) | - | PASS |
+| adder | res_outside_ring_p | layout | 0 | 0 | 0 | count | - | 0 | 0 (guard rings everywhere) | - | PASS |
+| adder | dummies_missing_mos | layout | 0 | 0 | 0 | count | - | 0 | 0 (dummies on matched arrays) | - | PASS |
+| adder | dummies_missing_res | layout | 0 | 0 | 0 | count | - | 0 | 0 (dummies at every array edge) | - | PASS |
 
-![Nonlinearity: VOUT minus its best-fit line, both inputs swept together, in % of the 2.025 V full scale, at the five corners (limit 0.1 %)](datasheet/linearity.png)
+![Nonlinearity: VOUT minus its best-fit line, both inputs swept together, in % of the 2.025 V full scale, at the five corners, and on the extracted layout (dashed; limit 0.1 %)](datasheet/linearity.png)
 
-*Nonlinearity: VOUT minus its best-fit line, both inputs swept together, in % of the 2.025 V full scale, at the five corners (limit 0.1 %)*
+*Nonlinearity: VOUT minus its best-fit line, both inputs swept together, in % of the 2.025 V full scale, at the five corners, and on the extracted layout (dashed; limit 0.1 %)*
 
 ![Virtual-ground excursion of both converters (limit 5 mV; isolated wells, so a few tenths of a mV remain)](datasheet/ve.png)
 
 *Virtual-ground excursion of both converters (limit 5 mV; isolated wells, so a few tenths of a mV remain)*
 
-![Step response, VIN1 0.5 -> 2.5 -> 0.5 V (VIN2 at VREF), C_L 0.5 pF, tt: settling to 0.1 % in 36.48 us (rise), 34.83 us (fall)](datasheet/step.png)
+![Step response, VIN1 0.5 -> 2.5 -> 0.5 V (VIN2 at VREF), C_L 0.5 pF, tt: settling to 0.1 % in 38.48 us (rise), 37.23 us (fall); extracted 40.49 / 33.74 us](datasheet/step.png)
 
-*Step response, VIN1 0.5 -> 2.5 -> 0.5 V (VIN2 at VREF), C_L 0.5 pF, tt: settling to 0.1 % in 36.48 us (rise), 34.83 us (fall)*
+*Step response, VIN1 0.5 -> 2.5 -> 0.5 V (VIN2 at VREF), C_L 0.5 pF, tt: settling to 0.1 % in 38.48 us (rise), 37.23 us (fall); extracted 40.49 / 33.74 us*
 
-![Monte Carlo (kit mismatch, tt, fixed seeds): gain error of each input; mean -0.0595 %, sigma 0.2487 % (VIN1)](datasheet/mc.png)
+![Monte Carlo (kit mismatch, tt, fixed seeds): gain error of each input; mean -0.0429 %, sigma 0.2655 % (VIN1)](datasheet/mc.png)
 
-*Monte Carlo (kit mismatch, tt, fixed seeds): gain error of each input; mean -0.0595 %, sigma 0.2487 % (VIN1)*
+*Monte Carlo (kit mismatch, tt, fixed seeds): gain error of each input; mean -0.0429 %, sigma 0.2655 % (VIN1)*
 
 ## The thesis' measured adder beside ours
 
@@ -97,10 +201,10 @@ figure the same way (best-fit line, % of the output span), simulated:
 | | thesis S8 | thesis S11 | thesis S12 | this adder (schematic, tt) | worst corner |
 |---|---|---|---|---|---|
 | supply, bias | +-6.5 V, 2I = 40 uA per converter | same | same | 3.3 V, 2.627 uA in all | 2.644 (ff_125_3v6) uA |
-| virtual ground v_e | -24..+87 mV | -97..+84 mV | -96..+84 mV | 0.2593 mV (largest) | 0.475 (ff_125_3v6) mV |
-| linearity error (% FS) | 2.51 | 2.20 | 2.14 | 0.0119 | 0.0239 (ss_m40_3v0) |
-| gain (best fit) against ideal | 1.6869/2: -15.7 % | 1.6692/2: -16.5 % | 1.6709/2: -16.5 % | -0.1581 % | -0.179 (ss_m40_3v0) % |
-| output offset | 57 mV | 90 mV | 39 mV | -1.022 mV (1 sigma MC: 21.08 mV) | |
+| virtual ground v_e | -24..+87 mV | -97..+84 mV | -96..+84 mV | 0.2593 mV (largest) | 0.4669 (ff_125_3v6) mV |
+| linearity error (% FS) | 2.51 | 2.20 | 2.14 | 0.0116 | 0.0236 (ss_m40_3v0) |
+| gain (best fit) against ideal | 1.6869/2: -15.7 % | 1.6692/2: -16.5 % | 1.6709/2: -16.5 % | -0.1586 % | -0.1796 (ss_m40_3v0) % |
+| output offset | 57 mV | 90 mV | 39 mV | -1.022 mV (1 sigma MC: 17.78 mV) | |
 
 The thesis attributes its 0.2-2.5 % error to the uncompensated body effect (v_e of 50-110 mV, Fig. 3.9) and
 device mismatch; isolating each pair's well removes the first, and the sizing of section 3 of the analysis

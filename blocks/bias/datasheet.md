@@ -23,7 +23,8 @@ the M1-MF loop. R1 = 20 and R2 = 72 straight rppd segments of 0.5 um x 50 um.
 I(M2); MS5 mirrors I(M1). Their node Y is high while I(M2)/I(M1) is above about 2.5 (4 by W/L), which in
 weak inversion means below about half the final current, and MS1 then draws current
 from PG into A. Running, Y sits at about 15 mV: the start-up branch draws only MS4's
-3 nA (row `startup_branch_current`). MCP couples Y to VDD at power-up.
+3 nA (row `startup_branch_current`). MCP (12 fingers 2u/4u) couples Y to VDD at power-up;
+MCB (8u/10u) from B to VDD feeds supply ripple forward into the core (PSRR at 10 and 100 kHz).
 
 **Limits of this design** (measured, see the rows): the brief's +-15 % holds at every
 flow corner, at every MOS corner with typical rppd over -40..125 C and 3.0-3.6 V, and at
@@ -39,21 +40,41 @@ state all start within the limits.
 | block | parameter | view | min | typ | max | unit | limit min | limit max | brief | corners | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | bias | iout | schematic | 462.3 | 494.9 | 528.4 | nA | 425 | 575 | 500 nA +-15 % | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| bias | iout_dev_sweep | schematic | 2.074 | 4.259 | 7.806 | % | - | 15 | 500 nA +-15 % over -40..125 C, all corners, 3.0-3.6 V | mff_rtyp, mfs_rtyp, msf_rtyp, mss_rtyp, mtt_rtyp | PASS |
-| bias | iout_dev_sweep_rescorner | schematic | 6.08 | 11.93 | 16.55 | % | - | 17.5 | 500 nA +-15 % over -40..125 C, all corners, 3.0-3.6 V | mff_rbcs, mff_rwcs, mfs_rbcs, mfs_rwcs, msf_rbcs, msf_rwcs, mss_rbcs, mss_rwcs, mtt_rbcs, mtt_rwcs | PASS |
-| bias | line_reg | schematic | 1.04 | 1.29 | 1.865 | %/V | -2.5 | 2.5 | - (asked: line regulation; ours: at most 1.5 % of the +-15 % over the 0.6 V supply range) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| bias | psrr_dc | schematic | 30.02 | 38.35 | 42.22 | dB | 26 | - | - (asked: PSRR; ours: 26 dB = 5 %/V small-signal) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| bias | psrr_100k | schematic | 12.99 | 13.98 | 14.84 | dB | 6 | - | - (asked: PSRR; ours: 10 mV of 100 kHz ripple moves IOUT by under 0.5 %) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | iout | pex | 462.3 | 494.9 | 528.4 | nA | 425 | 575 | 500 nA +-15 % | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | iout_dev_sweep | schematic | 2.072 | 4.254 | 7.807 | % | - | 15 | 500 nA +-15 % over -40..125 C, all corners, 3.0-3.6 V | mff_rtyp, mfs_rtyp, msf_rtyp, mss_rtyp, mtt_rtyp | PASS |
+| bias | iout_dev_sweep | pex | 2.725 | 2.725 | 2.725 | % | - | 15 | 500 nA +-15 % over -40..125 C, all corners, 3.0-3.6 V | mtt_rtyp | PASS |
+| bias | iout_dev_sweep_rescorner | schematic | 6.077 | 11.93 | 16.55 | % | - | 17.5 | 500 nA +-15 % over -40..125 C, all corners, 3.0-3.6 V | mff_rbcs, mff_rwcs, mfs_rbcs, mfs_rwcs, msf_rbcs, msf_rwcs, mss_rbcs, mss_rwcs, mtt_rbcs, mtt_rwcs | PASS |
+| bias | iout_dev_sweep_rescorner | pex | 16.54 | 16.55 | 16.55 | % | - | 17.5 | 500 nA +-15 % over -40..125 C, all corners, 3.0-3.6 V | mff_rwcs, mss_rbcs | PASS |
+| bias | line_reg | schematic | 1.042 | 1.293 | 1.869 | %/V | -2.5 | 2.5 | - (asked: line regulation; ours: at most 1.5 % of the +-15 % over the 0.6 V supply range) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | line_reg | pex | 1.042 | 1.293 | 1.869 | %/V | -2.5 | 2.5 | - (asked: line regulation; ours: at most 1.5 % of the +-15 % over the 0.6 V supply range) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | psrr_dc | schematic | 30 | 38.33 | 42.22 | dB | 26 | - | - (asked: PSRR; ours: 26 dB = 5 %/V small-signal) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | psrr_dc | pex | 30 | 38.33 | 42.22 | dB | 26 | - | - (asked: PSRR; ours: 26 dB = 5 %/V small-signal) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | psrr_100k | schematic | 11.68 | 11.71 | 11.83 | dB | 6 | - | - (asked: PSRR; ours: 10 mV of 100 kHz ripple moves IOUT by under 0.5 %) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | psrr_100k | pex | 9.81 | 11.02 | 12.44 | dB | 6 | - | - (asked: PSRR; ours: 10 mV of 100 kHz ripple moves IOUT by under 0.5 %) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
 | bias | compliance_vmax | schematic | 2.875 | 3.15 | 3.4 | V | 1.5 | - | - (the adder's IBIAS diode sits at 0.5-0.9 V; ours: 0.6 V above it) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| bias | startup_time | schematic | 0 | 4.808 | 6.115 | us | - | 100 | <= 100 us to within 1 % of final (fast edge and 1 ms ramp, slow and fast corners, -40 and 125 C) | ff_125_fast, ff_125_slow, ff_m40_fast, ff_m40_slow, ss_125_fast, ss_125_slow, ss_m40_fast, ss_m40_slow, tt_27_fast, tt_27_slow | PASS |
-| bias | startup_ic_time | schematic | 4.098 | 5.046 | 12.05 | us | - | 100 | no stuck zero-current state; <= 100 us | ff_125, ff_m40, ss_125, ss_m40, tt_27 | PASS |
-| bias | dc_sweep_iout_min | schematic | 462.3 | 493.5 | 522.5 | nA | 425 | - | no stuck zero-current state (DC sweep) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| bias | startup_branch_current | schematic | 2.932 | 3.252 | 3.784 | nA | - | 10 | (near) no current once running (ours: under 1 % of the block's 1 uA) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| bias | idd | schematic | 0.9267 | 0.992 | 1.059 | uA | - | 1.2 | about 1.0-1.1 uA typical for the bias block (chip <= 4 uA over corners) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| bias | mc_mean | schematic | 494.7 | 494.7 | 494.7 | nA | 425 | 575 | Monte Carlo of the output current (fixed seed): mean | tt | PASS |
-| bias | mc_sigma | schematic | 1.044 | 1.044 | 1.044 | % | - | 3 | Monte Carlo of the output current (fixed seed): sigma (ours: 3 sigma inside 10 %) | tt | PASS |
-| bias | hand_vs_sim | schematic | -0.275 | 1.092 | 4.758 | % | -20 | 20 | hand vs simulated current within 20 % | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| bias | loop_pm | schematic | 81.81 | 89.28 | 92.78 | deg | 45 | - | - (ours: a stable reference; the loop is the block's only local feedback) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| bias | compliance_vmax | pex | 2.875 | 3.15 | 3.4 | V | 1.5 | - | - (the adder's IBIAS diode sits at 0.5-0.9 V; ours: 0.6 V above it) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | startup_time | schematic | 0 | 18.04 | 43.47 | us | - | 100 | <= 100 us to within 1 % of final (fast edge and 1 ms ramp, slow and fast corners, -40 and 125 C) | ff_125_fast, ff_125_slow, ff_m40_fast, ff_m40_slow, ss_125_fast, ss_125_slow, ss_m40_fast, ss_m40_slow, tt_27_fast, tt_27_slow | PASS |
+| bias | startup_time | pex | 0 | 5.92 | 48.9 | us | - | 100 | <= 100 us to within 1 % of final (fast edge and 1 ms ramp, slow and fast corners, -40 and 125 C) | ff_125_fast, ff_125_slow, ff_m40_fast, ff_m40_slow, ss_125_fast, ss_125_slow, ss_m40_fast, ss_m40_slow, tt_27_fast, tt_27_slow | PASS |
+| bias | startup_ic_time | schematic | 18.49 | 25.87 | 44.07 | us | - | 100 | no stuck zero-current state; <= 100 us | ff_125, ff_m40, ss_125, ss_m40, tt_27 | PASS |
+| bias | startup_ic_time | pex | 27.24 | 30.91 | 51.95 | us | - | 100 | no stuck zero-current state; <= 100 us | ff_125, ff_m40, ss_125, ss_m40, tt_27 | PASS |
+| bias | dc_sweep_iout_min | schematic | 462.3 | 493.4 | 522.5 | nA | 425 | - | no stuck zero-current state (DC sweep) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | dc_sweep_iout_min | pex | 462.5 | 493.4 | 522.5 | nA | 425 | - | no stuck zero-current state (DC sweep) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | startup_branch_current | schematic | 2.842 | 3.185 | 3.747 | nA | - | 10 | (near) no current once running (ours: under 1 % of the block's 1 uA) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | idd | schematic | 0.9266 | 0.992 | 1.059 | uA | - | 1.2 | about 1.0-1.1 uA typical for the bias block (chip <= 4 uA over corners) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | idd | pex | 0.9266 | 0.992 | 1.059 | uA | - | 1.2 | about 1.0-1.1 uA typical for the bias block (chip <= 4 uA over corners) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | mc_mean | schematic | 495.4 | 495.4 | 495.4 | nA | 425 | 575 | Monte Carlo of the output current (fixed seed): mean | tt | PASS |
+| bias | mc_mean | pex | 494.7 | 494.7 | 494.7 | nA | 425 | 575 | Monte Carlo of the output current (fixed seed): mean | tt | PASS |
+| bias | mc_sigma | schematic | 1.064 | 1.064 | 1.064 | % | - | 3 | Monte Carlo of the output current (fixed seed): sigma (ours: 3 sigma inside 10 %) | tt | PASS |
+| bias | mc_sigma | pex | 0.9203 | 0.9203 | 0.9203 | % | - | 3 | Monte Carlo of the output current (fixed seed): sigma (ours: 3 sigma inside 10 %) | tt | PASS |
+| bias | hand_vs_sim | schematic | -0.275 | 1.09 | 4.756 | % | -20 | 20 | hand vs simulated current within 20 % | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| bias | loop_pm | schematic | 76.5 | 85.08 | 89.42 | deg | 45 | - | - (ours: a stable reference; the loop is the block's only local feedback) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| bias | drc_errors | layout | 0 | 0 | 0 | count | - | 0 | 0 | - | PASS |
+| bias | lvs | layout | match | match | match | - | match | match | match | - | PASS |
+| bias | gates_outside_ring_p | layout | 0 | 0 | 0 | count | - | 0 | 0 (guard rings) | - | PASS |
+| bias | gates_outside_ring_n | layout | 0 | 0 | 0 | count | - | 0 | 0 (guard rings) | - | PASS |
+| bias | res_outside_ring_p | layout | 0 | 0 | 0 | count | - | 0 | 0 (guard rings) | - | PASS |
+| bias | dummies_missing_mos | layout | 0 | 0 | 0 | count | - | 0 | 0 (dummies at every matched-array edge) | - | PASS |
+| bias | dummies_missing_res | layout | 0 | 0 | 0 | count | - | 0 | 0 (dummies at every array edge) | - | PASS |
 
 ![IOUT over temperature per MOS corner at typical rppd; solid 3.3 V, dotted 3.0 V, dashed 3.6 V; red: 500 nA +-15 %](datasheet/iout_vs_temp_typ.png)
 
@@ -75,9 +96,9 @@ state all start within the limits.
 
 *Start from the zero-current state (A, B held at 0 V, released at t = 0)*
 
-![Monte Carlo of IOUT (kit mismatch sections, seeds 1..1000)](datasheet/mc_hist.png)
+![Monte Carlo of IOUT (kit mismatch sections, seeds 1..100)](datasheet/mc_hist.png)
 
-*Monte Carlo of IOUT (kit mismatch sections, seeds 1..1000)*
+*Monte Carlo of IOUT (kit mismatch sections, seeds 1..100)*
 
 ![Supply rejection of IOUT](datasheet/psrr.png)
 

@@ -68,7 +68,7 @@ at the typical point; also the LVS reference of those cells; the adder can reuse
 reference netlist; pex = Magic extraction with parasitic C. min/typ/max are over the
 corners.
 
-Monte Carlo runs per figure in this edition: 200 (EMSOMA_SHORT=1 runs 30, the full form 200).
+Monte Carlo runs per figure in this edition: 20 (EMSOMA_SHORT=1 runs 30, the full form 200).
 
 | block | parameter | view | min | typ | max | unit | limit min | limit max | brief | corners | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -165,22 +165,22 @@ Monte Carlo runs per figure in this edition: 200 (EMSOMA_SHORT=1 runs 30, the fu
 | mirror_simple_p_typ | gain_error_max | pex | 0.4977 | 0.6512 | 0.9891 | % | - | 15.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
 | mirror_simple_p_large | gain_error_max | schematic | 0.1582 | 0.2534 | 0.6017 | % | - | 15.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
 | mirror_simple_p_large | gain_error_max | pex | 0.1582 | 0.2533 | 0.6015 | % | - | 15.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_wilson_n_typ | gain_error_max | schematic | 1.994 | 2.935 | 3.862 | % | - | 5.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_wilson_n_typ | gain_error_max | pex | 1.994 | 2.935 | 3.862 | % | - | 5.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_wilson_p_typ | gain_error_max | schematic | 0.3087 | 0.3167 | 0.326 | % | - | 5.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_wilson_p_typ | gain_error_max | pex | 0.308 | 0.3167 | 0.326 | % | - | 5.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_wilson_p_large | gain_error_max | schematic | 0.0582 | 0.1082 | 0.1082 | % | - | 5.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_wilson_p_large | gain_error_max | pex | 0.0561 | 0.1081 | 0.1081 | % | - | 5.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_cascode_n_typ | gain_error_max | schematic | 0.3365 | 0.382 | 0.9474 | % | - | 1.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_cascode_n_typ | gain_error_max | pex | 0.3365 | 0.382 | 0.9473 | % | - | 1.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_cascode_p_typ | gain_error_max | schematic | 0.2899 | 0.3706 | 0.4766 | % | - | 1.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_cascode_p_typ | gain_error_max | pex | 0.2904 | 0.3706 | 0.4766 | % | - | 1.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_cascode_n_large | gain_error_max | schematic | 0.6134 | 0.6134 | 0.8948 | % | - | 1.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_cascode_n_large | gain_error_max | pex | 0.6134 | 0.6134 | 0.8947 | % | - | 1.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_wilson_n_typ | gain_error_max | schematic | 1.99 | 2.931 | 3.86 | % | - | 5.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_wilson_n_typ | gain_error_max | pex | 1.99 | 2.931 | 3.86 | % | - | 5.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_wilson_p_typ | gain_error_max | schematic | 0.3087 | 0.3163 | 0.3257 | % | - | 5.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_wilson_p_typ | gain_error_max | pex | 0.308 | 0.3163 | 0.3257 | % | - | 5.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_wilson_p_large | gain_error_max | schematic | 0.057 | 0.108 | 0.108 | % | - | 5.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_wilson_p_large | gain_error_max | pex | 0.0549 | 0.108 | 0.108 | % | - | 5.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_cascode_n_typ | gain_error_max | schematic | 0.2484 | 0.427 | 0.9474 | % | - | 1.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_cascode_n_typ | gain_error_max | pex | 0.2484 | 0.427 | 0.9473 | % | - | 1.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_cascode_p_typ | gain_error_max | schematic | 0.2899 | 0.343 | 0.46 | % | - | 1.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_cascode_p_typ | gain_error_max | pex | 0.2904 | 0.343 | 0.46 | % | - | 1.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_cascode_n_large | gain_error_max | schematic | 0.5741 | 0.6134 | 0.8948 | % | - | 1.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_cascode_n_large | gain_error_max | pex | 0.5741 | 0.6134 | 0.8947 | % | - | 1.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
 | mirror_iwilson_n_typ | gain_error_max | schematic | 0.0547 | 0.2448 | 0.9572 | % | - | 1.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
 | mirror_iwilson_n_typ | gain_error_max | pex | 0.0547 | 0.2448 | 0.9572 | % | - | 1.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_iwilson_p_typ | gain_error_max | schematic | 9.000e-04 | 1.200e-03 | 0.0244 | % | - | 1.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_iwilson_p_typ | gain_error_max | pex | 9.000e-04 | 1.200e-03 | 0.0244 | % | - | 1.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_iwilson_p_typ | gain_error_max | schematic | 4.000e-04 | 1.100e-03 | 0.0244 | % | - | 1.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_iwilson_p_typ | gain_error_max | pex | 4.000e-04 | 1.100e-03 | 0.0244 | % | - | 1.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
 | mirror_iwilson_n_large | gain_error_max | schematic | 0.0403 | 0.2216 | 0.9036 | % | - | 1.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
 | mirror_iwilson_n_large | gain_error_max | pex | 0.0403 | 0.2216 | 0.9035 | % | - | 1.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
 | mirror_simple_n_typ | rout | schematic | 53.55 | 68.81 | 93.8 | MOhm | 30 | - | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
@@ -207,62 +207,62 @@ Monte Carlo runs per figure in this edition: 200 (EMSOMA_SHORT=1 runs 30, the fu
 | mirror_iwilson_p_typ | rout | pex | 6.443e+04 | 1.721e+06 | 1.721e+06 | MOhm | 5000 | - | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
 | mirror_iwilson_n_large | rout | schematic | 2.356e+05 | 3.972e+05 | 3.972e+05 | MOhm | 5000 | - | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
 | mirror_iwilson_n_large | rout | pex | 2.356e+05 | 3.971e+05 | 3.971e+05 | MOhm | 5000 | - | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_simple_n_typ | compliance | schematic | 0.4051 | 0.498 | 0.5428 | V | - | 0.7 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_simple_n_typ | compliance | pex | 0.4052 | 0.4981 | 0.5428 | V | - | 0.7 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_simple_p_typ | compliance | schematic | 0.1307 | 0.1537 | 0.1879 | V | - | 0.7 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_simple_p_typ | compliance | pex | 0.1307 | 0.1537 | 0.1879 | V | - | 0.7 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_simple_p_large | compliance | schematic | 0.1225 | 0.1479 | 0.1825 | V | - | 0.7 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_simple_p_large | compliance | pex | 0.1225 | 0.1479 | 0.1825 | V | - | 0.7 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_cascode_n_typ | compliance | schematic | 0.2928 | 0.4415 | 0.5605 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_cascode_n_typ | compliance | pex | 0.2928 | 0.4415 | 0.5605 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_cascode_p_typ | compliance | schematic | 0.1388 | 0.16 | 0.1971 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_cascode_p_typ | compliance | pex | 0.1388 | 0.16 | 0.1971 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_cascode_n_large | compliance | schematic | 0.191 | 0.1956 | 0.3059 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_cascode_n_large | compliance | pex | 0.191 | 0.1956 | 0.3059 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_wilson_n_typ | compliance | schematic | 0.476 | 0.6194 | 0.7198 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_wilson_n_typ | compliance | pex | 0.476 | 0.6194 | 0.7198 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_wilson_p_typ | compliance | schematic | 0.5991 | 0.7727 | 0.8792 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_wilson_p_typ | compliance | pex | 0.5991 | 0.7727 | 0.8792 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_wilson_p_large | compliance | schematic | 0.6107 | 0.7775 | 0.8944 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_wilson_p_large | compliance | pex | 0.6107 | 0.7775 | 0.8944 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_iwilson_n_typ | compliance | schematic | 0.4777 | 0.6198 | 0.7242 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_iwilson_n_typ | compliance | pex | 0.4777 | 0.6198 | 0.7242 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_iwilson_p_typ | compliance | schematic | 0.5992 | 0.7702 | 0.8792 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_iwilson_p_typ | compliance | pex | 0.5992 | 0.7701 | 0.8792 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_iwilson_n_large | compliance | schematic | 0.4589 | 0.616 | 0.7188 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_iwilson_n_large | compliance | pex | 0.4589 | 0.616 | 0.7188 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_simple_n_typ | mc_pelgrom | schematic | 0.9838 | 0.9896 | 0.9908 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_simple_p_typ | mc_pelgrom | schematic | 0.9679 | 0.9679 | 0.9687 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_simple_p_large | mc_pelgrom | schematic | 1.08 | 1.08 | 1.089 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_cascode_n_typ | mc_pelgrom | schematic | 0.9513 | 0.9591 | 0.9591 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_cascode_p_typ | mc_pelgrom | schematic | 0.9647 | 0.9672 | 0.9672 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_cascode_n_large | mc_pelgrom | schematic | 1.052 | 1.056 | 1.061 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_wilson_n_typ | mc_pelgrom | schematic | 0.9231 | 0.9256 | 0.9317 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_wilson_p_typ | mc_pelgrom | schematic | 0.9618 | 0.9674 | 0.9674 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_wilson_p_large | mc_pelgrom | schematic | 1.156 | 1.163 | 1.167 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_iwilson_n_typ | mc_pelgrom | schematic | 0.9517 | 0.9529 | 0.9536 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_iwilson_p_typ | mc_pelgrom | schematic | 0.9658 | 0.9658 | 0.9704 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_iwilson_n_large | mc_pelgrom | schematic | 1.13 | 1.14 | 1.14 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_simple_n_typ | mc_pelgrom | pex | 1.107 | 1.107 | 1.107 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | tt | PASS |
-| mirror_simple_p_typ | mc_pelgrom | pex | 1.09 | 1.09 | 1.09 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | tt | PASS |
-| mirror_cascode_n_typ | mc_pelgrom | pex | 1.03 | 1.03 | 1.03 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | tt | PASS |
-| mirror_cascode_p_typ | mc_pelgrom | pex | 1.013 | 1.013 | 1.013 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | tt | PASS |
-| mirror_wilson_n_typ | mc_pelgrom | pex | 1.013 | 1.013 | 1.013 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | tt | PASS |
-| mirror_wilson_p_typ | mc_pelgrom | pex | 0.9298 | 0.9298 | 0.9298 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | tt | PASS |
-| mirror_iwilson_n_typ | mc_pelgrom | pex | 1.029 | 1.029 | 1.029 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | tt | PASS |
-| mirror_iwilson_p_typ | mc_pelgrom | pex | 1.001 | 1.001 | 1.001 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | tt | PASS |
-| mirror_simple_n_typ | mc_sigma | schematic | 2.398 | 2.929 | 3.281 | % | - | 4.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_cascode_n_typ | mc_sigma | schematic | 2.302 | 2.838 | 3.193 | % | - | 4.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_wilson_n_typ | mc_sigma | schematic | 2.272 | 2.763 | 3.107 | % | - | 4.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_iwilson_n_typ | mc_sigma | schematic | 2.303 | 2.82 | 3.181 | % | - | 4.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_simple_p_typ | mc_sigma | schematic | 1.071 | 1.312 | 1.527 | % | - | 2.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_cascode_p_typ | mc_sigma | schematic | 1.067 | 1.311 | 1.523 | % | - | 2.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_wilson_p_typ | mc_sigma | schematic | 1.064 | 1.313 | 1.52 | % | - | 2.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_iwilson_p_typ | mc_sigma | schematic | 1.073 | 1.309 | 1.522 | % | - | 2.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_cascode_n_large | mc_sigma | schematic | 1.038 | 1.27 | 1.435 | % | - | 2.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_iwilson_n_large | mc_sigma | schematic | 0.8331 | 1.023 | 1.149 | % | - | 2.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_simple_p_large | mc_sigma | schematic | 0.3337 | 0.4081 | 0.477 | % | - | 0.7 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| mirror_wilson_p_large | mc_sigma | schematic | 0.388 | 0.4773 | 0.5558 | % | - | 0.7 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_simple_n_typ | compliance | schematic | 0.4054 | 0.4981 | 0.5431 | V | - | 0.7 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_simple_n_typ | compliance | pex | 0.4054 | 0.4981 | 0.5431 | V | - | 0.7 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_simple_p_typ | compliance | schematic | 0.1428 | 0.1532 | 0.1941 | V | - | 0.7 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_simple_p_typ | compliance | pex | 0.1428 | 0.1532 | 0.1941 | V | - | 0.7 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_simple_p_large | compliance | schematic | 0.1387 | 0.1484 | 0.1906 | V | - | 0.7 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_simple_p_large | compliance | pex | 0.1387 | 0.1484 | 0.1906 | V | - | 0.7 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_cascode_n_typ | compliance | schematic | 0.2935 | 0.4418 | 0.5609 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_cascode_n_typ | compliance | pex | 0.2935 | 0.4418 | 0.5609 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_cascode_p_typ | compliance | schematic | 0.1471 | 0.171 | 0.1985 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_cascode_p_typ | compliance | pex | 0.1471 | 0.171 | 0.1985 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_cascode_n_large | compliance | schematic | 0.195 | 0.1974 | 0.3062 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_cascode_n_large | compliance | pex | 0.195 | 0.1974 | 0.3062 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_wilson_n_typ | compliance | schematic | 0.4972 | 0.6473 | 0.7481 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_wilson_n_typ | compliance | pex | 0.4972 | 0.6473 | 0.7481 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_wilson_p_typ | compliance | schematic | 0.5991 | 0.7963 | 0.8985 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_wilson_p_typ | compliance | pex | 0.5991 | 0.7963 | 0.8985 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_wilson_p_large | compliance | schematic | 0.6265 | 0.7973 | 0.8987 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_wilson_p_large | compliance | pex | 0.6265 | 0.7973 | 0.8987 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_iwilson_n_typ | compliance | schematic | 0.4976 | 0.6477 | 0.7484 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_iwilson_n_typ | compliance | pex | 0.4976 | 0.6477 | 0.7484 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_iwilson_p_typ | compliance | schematic | 0.5992 | 0.7962 | 0.8985 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_iwilson_p_typ | compliance | pex | 0.5992 | 0.7962 | 0.8985 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_iwilson_n_large | compliance | schematic | 0.4758 | 0.6394 | 0.7466 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_iwilson_n_large | compliance | pex | 0.4758 | 0.6394 | 0.7466 | V | - | 1.1 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_simple_n_typ | mc_pelgrom | schematic | 0.7989 | 0.8036 | 0.8073 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_simple_p_typ | mc_pelgrom | schematic | 0.7892 | 0.7913 | 0.7956 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_simple_p_large | mc_pelgrom | schematic | 1.286 | 1.306 | 1.322 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_cascode_n_typ | mc_pelgrom | schematic | 0.7744 | 0.7754 | 0.7772 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_cascode_p_typ | mc_pelgrom | schematic | 0.7876 | 0.7891 | 0.7925 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_cascode_n_large | mc_pelgrom | schematic | 1.291 | 1.304 | 1.313 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_wilson_n_typ | mc_pelgrom | schematic | 0.7473 | 0.7528 | 0.7603 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_wilson_p_typ | mc_pelgrom | schematic | 0.7852 | 0.7867 | 0.7901 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_wilson_p_large | mc_pelgrom | schematic | 1.325 | 1.341 | 1.354 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_iwilson_n_typ | mc_pelgrom | schematic | 0.7738 | 0.7748 | 0.7767 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_iwilson_p_typ | mc_pelgrom | schematic | 0.7876 | 0.7891 | 0.7924 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_iwilson_n_large | mc_pelgrom | schematic | 1.312 | 1.323 | 1.332 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_simple_n_typ | mc_pelgrom | pex | 0.888 | 0.888 | 0.888 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | tt | PASS |
+| mirror_simple_p_typ | mc_pelgrom | pex | 0.9881 | 0.9881 | 0.9881 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | tt | PASS |
+| mirror_cascode_n_typ | mc_pelgrom | pex | 1.008 | 1.008 | 1.008 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | tt | PASS |
+| mirror_cascode_p_typ | mc_pelgrom | pex | 0.9272 | 0.9272 | 0.9272 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | tt | PASS |
+| mirror_wilson_n_typ | mc_pelgrom | pex | 0.752 | 0.752 | 0.752 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | tt | PASS |
+| mirror_wilson_p_typ | mc_pelgrom | pex | 0.8364 | 0.8364 | 0.8364 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | tt | PASS |
+| mirror_iwilson_n_typ | mc_pelgrom | pex | 1.008 | 1.008 | 1.008 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | tt | PASS |
+| mirror_iwilson_p_typ | mc_pelgrom | pex | 0.9272 | 0.9272 | 0.9272 | ratio | 0.6 | 1.6 | - (MC sigma consistent with Pelgrom for the unit area) | tt | PASS |
+| mirror_simple_n_typ | mc_sigma | schematic | 1.954 | 2.378 | 2.665 | % | - | 4.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_cascode_n_typ | mc_sigma | schematic | 1.881 | 2.295 | 2.583 | % | - | 4.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_wilson_n_typ | mc_sigma | schematic | 1.854 | 2.247 | 2.515 | % | - | 4.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_iwilson_n_typ | mc_sigma | schematic | 1.879 | 2.293 | 2.581 | % | - | 4.5 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_simple_p_typ | mc_sigma | schematic | 0.8797 | 1.073 | 1.244 | % | - | 2.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_cascode_p_typ | mc_sigma | schematic | 0.8761 | 1.07 | 1.241 | % | - | 2.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_wilson_p_typ | mc_sigma | schematic | 0.8745 | 1.068 | 1.239 | % | - | 2.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_iwilson_p_typ | mc_sigma | schematic | 0.876 | 1.07 | 1.241 | % | - | 2.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_cascode_n_large | mc_sigma | schematic | 1.274 | 1.567 | 1.775 | % | - | 2.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_iwilson_n_large | mc_sigma | schematic | 0.9671 | 1.187 | 1.343 | % | - | 2.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_simple_p_large | mc_sigma | schematic | 0.3974 | 0.4937 | 0.5791 | % | - | 0.7 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| mirror_wilson_p_large | mc_sigma | schematic | 0.4447 | 0.5505 | 0.6444 | % | - | 0.7 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
 
 ![gain error vs output voltage, NMOS typical cells (2 x 2 um x 4 um units, Iin 500 nA), tt, reference netlist](datasheet/gain_error_n.png)
 
@@ -282,10 +282,10 @@ output voltage where Iout leaves its saturation line by 1 %.
 
 | mirror | rout thesis (Table 2.1) | rout (MOhm) thesis / thesis with gm4 + gmb4 / NMOS / PMOS | gain error thesis (Table 2.2) | gain error (%) thesis / NMOS / PMOS | Vout,min thesis (Table 2.3) | compliance (V) thesis / NMOS / PMOS | MC sigma (%) NMOS / PMOS |
 |---|---|---|---|---|---|---|---|
-| simple | rds2 | 68.82 / 68.82 / 68.81 / 897.1 | lambda (Vout - Vin) | 2.909 / 3.776 / 0.2756 | sqrt(2 Iin/k) | 0.1166 / 0.498 / 0.1537 | 2.929 / 1.312 |
-| cascode | rds2 + rds4 + rds2 rds4 (gm4 - gmb4) | 1.311e+04 / 2.189e+04 / 2.188e+04 / 1.722e+06 | lambda^2 sqrt(Iin/2k) (Vout - Vin) | 3.800e-03 / 2.500e-03 / 0 | 2 sqrt(2 Iin/k) + Vt | 0.7299 / 0.4415 / 0.16 | 2.838 / 1.311 |
-| wilson | rds2/(1+rds2 gm2) + rds3 + rds2 rds3/(1+rds2 gm2) [gm3 (1 + gm1 rds1) - gmb3] | 2.978e+04 / 2.978e+04 / 2.980e+04 / 2.841e+06 | -lambda Vin / (2 (1 + lambda Vin)) | -3.278 / -2.92 / -0.3159 | 2 sqrt(2 Iin/k) + Vt | 0.7289 / 0.6194 / 0.7727 | 2.763 / 1.313 |
-| iwilson | as Wilson with gm1 rds1 (1 + rds4 gmb4/(1 + gm4 rds4)) | 2.179e+04 / 2.179e+04 / 2.182e+04 / 1.721e+06 | lambda^2 sqrt(Iin/2k) (Vout - Vin) | 3.800e-03 / 2.500e-03 / 0 | 2 sqrt(2 Iin/k) + Vt | 0.7299 / 0.6198 / 0.7702 | 2.82 / 1.309 |
+| simple | rds2 | 68.82 / 68.82 / 68.81 / 897.1 | lambda (Vout - Vin) | 2.909 / 3.776 / 0.2756 | sqrt(2 Iin/k) | 0.1166 / 0.4981 / 0.1532 | 2.378 / 1.073 |
+| cascode | rds2 + rds4 + rds2 rds4 (gm4 - gmb4) | 1.311e+04 / 2.189e+04 / 2.188e+04 / 1.722e+06 | lambda^2 sqrt(Iin/2k) (Vout - Vin) | 3.800e-03 / 2.500e-03 / 0 | 2 sqrt(2 Iin/k) + Vt | 0.7299 / 0.4418 / 0.171 | 2.295 / 1.07 |
+| wilson | rds2/(1+rds2 gm2) + rds3 + rds2 rds3/(1+rds2 gm2) [gm3 (1 + gm1 rds1) - gmb3] | 2.978e+04 / 2.978e+04 / 2.980e+04 / 2.841e+06 | -lambda Vin / (2 (1 + lambda Vin)) | -3.278 / -2.92 / -0.3159 | 2 sqrt(2 Iin/k) + Vt | 0.7289 / 0.6473 / 0.7963 | 2.247 / 1.068 |
+| iwilson | as Wilson with gm1 rds1 (1 + rds4 gmb4/(1 + gm4 rds4)) | 2.179e+04 / 2.179e+04 / 2.182e+04 / 1.721e+06 | lambda^2 sqrt(Iin/2k) (Vout - Vin) | 3.800e-03 / 2.500e-03 / 0 | 2 sqrt(2 Iin/k) + Vt | 0.7299 / 0.6477 / 0.7962 | 2.293 / 1.07 |
 
 Reading the table (NMOS thesis figures use the NMOS cell's own operating
 point). Output resistance: Table 2.1 evaluated with the simulator's own

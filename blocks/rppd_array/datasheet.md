@@ -67,12 +67,12 @@ Magic's extraction leaves each body as a node with only capacitors:
 | rppd_array_typ_cc | ratio_error | pex | 0 | 0 | 0 | % | -0.05 | 0.05 | - | bcs_125, bcs_27, bcs_m40, typ_125, typ_27, typ_m40, wcs_125, wcs_27, wcs_m40 | PASS |
 | rppd_array_large | ratio_error | schematic | 0 | 0 | 0 | % | -0.05 | 0.05 | - | bcs_125, bcs_27, bcs_m40, typ_125, typ_27, typ_m40, wcs_125, wcs_27, wcs_m40 | PASS |
 | rppd_array_large | ratio_error | pex | 0 | 0 | 0 | % | -0.05 | 0.05 | - | bcs_125, bcs_27, bcs_m40, typ_125, typ_27, typ_m40, wcs_125, wcs_27, wcs_m40 | PASS |
-| rppd_array_typ_id | ratio_sigma | schematic | 0.07754 | 0.07754 | 0.07754 | % | - | 0.1 | - | typ_27_mc | PASS |
-| rppd_array_typ_cc | ratio_sigma | schematic | 0.07756 | 0.07756 | 0.07756 | % | - | 0.1 | - | typ_27_mc | PASS |
-| rppd_array_large | ratio_sigma | schematic | 0.04481 | 0.04481 | 0.04481 | % | - | 0.1 | - | typ_27_mc | PASS |
-| rppd_array_typ_id | ratio_sigma_vs_est | schematic | 0.958 | 0.958 | 0.958 | - | 0.7 | 1.3 | - | typ_27_mc | PASS |
-| rppd_array_typ_cc | ratio_sigma_vs_est | schematic | 0.9582 | 0.9582 | 0.9582 | - | 0.7 | 1.3 | - | typ_27_mc | PASS |
-| rppd_array_large | ratio_sigma_vs_est | schematic | 0.9794 | 0.9794 | 0.9794 | - | 0.7 | 1.3 | - | typ_27_mc | PASS |
+| rppd_array_typ_id | ratio_sigma | schematic | 0.07824 | 0.07824 | 0.07824 | % | - | 0.1 | - | typ_27_mc | PASS |
+| rppd_array_typ_cc | ratio_sigma | schematic | 0.07824 | 0.07824 | 0.07824 | % | - | 0.1 | - | typ_27_mc | PASS |
+| rppd_array_large | ratio_sigma | schematic | 0.04204 | 0.04204 | 0.04204 | % | - | 0.1 | - | typ_27_mc | PASS |
+| rppd_array_typ_id | ratio_sigma_vs_est | schematic | 0.9667 | 0.9667 | 0.9667 | - | 0.7 | 1.3 | - | typ_27_mc | PASS |
+| rppd_array_typ_cc | ratio_sigma_vs_est | schematic | 0.9667 | 0.9667 | 0.9667 | - | 0.7 | 1.3 | - | typ_27_mc | PASS |
+| rppd_array_large | ratio_sigma_vs_est | schematic | 0.9189 | 0.9189 | 0.9189 | - | 0.7 | 1.3 | - | typ_27_mc | PASS |
 | rppd_array_typ_cc | ratio_error_gradient | schematic | 0 | 0 | 0 | % | -0.002 | 0.002 | - | typ_27 | PASS |
 | rppd_array_large | ratio_error_gradient | schematic | 0 | 0 | 0 | % | -0.002 | 0.002 | - | typ_27 | PASS |
 | rppd_array_typ_id | ratio_error_gradient | schematic | 0.01493 | 0.01493 | 0.01493 | % | -0.05 | 0.05 | - | typ_27 | PASS |
