@@ -107,6 +107,7 @@ yet** (issue 7 stays open on it).
 |---|---|---|---|
 | clean clone, 8 cores (`.ci/run`, NPROC 8) | 2026-12-16, before adder_top | 28.5 min (97 min CPU) | 1151 passed, 0 failed |
 | clean clone pinned to 2 cores (`taskset -c 0,1`, NPROC 2), the other 6 cores busy with a `make` | 2026-12-16, with adder_top's layout | 81 min | 966 passed, 201 failed: the adder's bench stopped at its 60-minute step limit |
+| clean clone, 8 cores (`.ci/run`), quiet machine | 2026-12-16, with adder_top's layout and the Monte Carlo warm start | 18.4 min | 1167 passed, 0 failed |
 
 Shares of the 2-core run (`make timing`, seconds of each step; steps run two
 at a time):
@@ -122,7 +123,10 @@ at a time):
 | draw, structure, tile faults, the rest | 270 | 4.7 % |
 
 Recorded ngspice CPU in that run was adder 3382 s, bias 1280 s and mirrors
-892 s. On 8 cores the adder short bench was 2632 s; the Monte Carlo warm
+892 s. On the quiet 8-core run the same benches recorded 1873 s, 424 s and
+276 s: the pinned run shared the machine's memory and caches with a `make` on
+the other six cores, so it shows the shares more reliably than the total. A
+2-core run on a quiet machine has not been measured. On 8 cores the adder short bench was 2632 s; the Monte Carlo warm
 start since then takes about 390 s off it (its Monte Carlo went from 713 to
 325 s). What remains is the adder's and the reference's short benches: about
 1 h of ngspice CPU between them.
