@@ -23,11 +23,18 @@
 #
 # Shelves: an instance on side L+ (R+) sits beside the previous L (R)
 # instance, farther from the spine, on the same shelf (the shelf is as tall as
-# the taller of the two). Its ports are lifted to Metal4 (Via1/Via2/Via3 as
+# its taller column). Its ports are lifted to Metal4 (Via1/Via2/Via3 as
 # needed) and its stubs run on Metal4 over the near instance (which holds no
-# Metal4) to a Via3 on the column; the columns of one side serve both. Two
-# instances per shelf at most: the Metal4 stubs of a far instance never meet
-# another far instance's (shelves do not overlap in height).
+# Metal4) to a Via3 on the column; the columns of one side serve both.
+# A shelf has two columns of instances: near (L, then L^ stacked above it)
+# and far (L+, each further L+ stacked above the previous one, from the
+# shelf's bottom). The far column starts beyond the widest near instance
+# placed on the shelf before it; a later L^ may not be wider than that. The
+# Metal4 stubs of far instances never meet each other: far instances of one
+# shelf are stacked, shelves do not overlap in height, and the L stubs end
+# left of every R column.
+# compact 1: the port rows start right above the Metal2 links drawn (one
+# pitch per net on both sides) instead of one pitch per net of the block.
 #
 # Isolated wells: the children's 'isolbox' entries (cell, boxes in that cell,
 # nets s and i of that cell) are passed up unchanged (one entry per cell).
@@ -35,7 +42,7 @@
 namespace eval emsoma {}
 
 proc emsoma::block_check {params} {
-    set defs [dict create insts {} ports {} gap {} pitch {} order {}]
+    set defs [dict create insts {} ports {} gap {} pitch {} order {} compact 0 share 0]
     need_keys block $params $defs
     set p [dict merge $defs $params]
     if {![llength [dict get $p insts]]} { fail block usage "insts is empty" }
@@ -45,7 +52,7 @@ proc emsoma::block_check {params} {
         lassign $i inst c side map
         if {$inst in $seen} { fail block usage "instance name '$inst' used twice" }
         lappend seen $inst
-        check_enum block side $side {L R L+ R+}
+        check_enum block side $side {L R L+ R+ L^ R^}
         foreach k {cell ports elements} {
             if {![dict exists $c $k]} { fail block usage "instance $inst: contract lacks '$k'" }
         }
@@ -56,6 +63,8 @@ proc emsoma::block_check {params} {
             if {![dict exists $map $port]} { fail block usage "instance $inst: port '$port' is not connected" }
         }
     }
+    check_enum block compact [dict get $p compact] {0 1}
+    check_enum block share [dict get $p share] {0 1}
     if {[dict get $p gap] eq {}} { dict set p gap [rule block_gap] }
     # spine pitch: the Via2/Via3 pads (0.29 along x) lie inside the 0.30 column,
     # so the columns need only Mn.b between them
@@ -116,9 +125,76 @@ proc emsoma::block {name params} {
         }
     }
     foreach n $nets { if {![dict exists $sides $n]} { fail block usage "block port $n reaches no instance port" } }
+    # placement in y (x follows from the spine's width, below): the L and R
+    # stacks from y = 0 up. The current shelf of each side: dict with y0
+    # (bottom), nw (widest near instance), ntop (top of the near column), foff
+    # (far column offset, {} before the first far instance), ftop (top of the
+    # far column), m4 (a near instance that routes on Metal4, {} if none),
+    # top (the shelf's top)
+    cell_begin $name
+    set y [dict create L 0.0 R 0.0]
+    set shelf [dict create]
+    set metal4 0
+    set geo {}
+    foreach i [dict get $p insts] {
+        lassign $i inst c side map
+        set sd [string index $side 0]
+        set far [expr {[string index $side 1] eq "+"}]
+        set stack [expr {[string index $side 1] eq "^"}]
+        # the instance's box (read directly: bbox_of compares with Magic's
+        # 'cellname list self', which stays on the cell read last, so a second
+        # bbox_of of that cell read the block's box instead: measured here)
+        load [dict get $c cell] -silent
+        select top cell
+        lassign [box values] bx0 by0 bx1 by1
+        load $name -silent
+        set wd [expr {$bx1 - $bx0}]; set ht [expr {$by1 - $by0}]
+        set cm4 [expr {[dict exists $c metal4] && [dict get $c metal4]}]
+        if {($far || $stack) && ![dict exists $shelf $sd]} {
+            fail block usage "instance $inst on side $side has no near instance on side $sd before it"
+        }
+        if {$far} {
+            set sh [dict get $shelf $sd]
+            if {[dict get $sh m4] ne {}} {
+                fail block usage "instance $inst on side $side: its Metal4 stubs would cross the near instance [dict get $sh m4], which routes on Metal4"
+            }
+            if {[dict get $sh foff] eq {}} { dict set sh foff [expr {$sgap + [dict get $sh nw] + $gap}] }
+            set Y [snap [expr {[dict get $sh ftop] eq {} ? [dict get $sh y0] : [dict get $sh ftop] + $gap}]]
+            set off [dict get $sh foff]
+            dict set sh ftop [expr {$Y + $ht}]
+        } elseif {$stack} {
+            set sh [dict get $shelf $sd]
+            if {[dict get $sh foff] ne {} && $sgap + $wd + $gap > [dict get $sh foff] + 1e-6} {
+                fail block usage "instance $inst on side $side is wider than the near column of its shelf, whose far instances are placed already"
+            }
+            if {[dict get $sh foff] ne {} && $cm4} {
+                fail block usage "instance $inst on side $side routes on Metal4 and its shelf has far instances"
+            }
+            set Y [snap [expr {[dict get $sh ntop] + $gap}]]
+            set off $sgap
+            dict set sh nw [expr {max([dict get $sh nw], $wd)}]
+            dict set sh ntop [expr {$Y + $ht}]
+            if {$cm4} { dict set sh m4 [dict get $c cell] }
+        } else {
+            set Y [snap [dict get $y $sd]]
+            set off $sgap
+            set sh [dict create y0 $Y nw $wd ntop [expr {$Y + $ht}] foff {} ftop {} m4 [expr {$cm4 ? [dict get $c cell] : {}}]]
+        }
+        dict set sh top [expr {max([dict get $sh ntop], [dict get $sh ftop] eq {} ? 0.0 : [dict get $sh ftop])}]
+        dict set shelf $sd $sh
+        lappend geo [list $inst $c $sd $map $far $Y $off $wd $bx0 $by0 $bx1]
+        if {$far || $cm4} { set metal4 1 }
+        dict set y $sd [expr {max([dict get $y $sd], [dict get $sh top] + $gap)}]
+    }
+    set top [expr {max([dict get $y L], [dict get $y R]) - $gap}]
+
     # columns: left half (nets used by L instances), then right half; per
     # side, the nets of 'order' first in that order ('-' leaves a column
-    # empty: a sensitive net kept off its neighbours), then the others
+    # empty: a sensitive net kept off its neighbours), then the others.
+    # share 1: a net of one side that is no block port (its column ends at
+    # its highest stub) and not in 'order' shares a column with such nets
+    # whose stubs lie wholly below or above its own (left-edge packing by
+    # the stubs' height span, share_gap apart), after the other columns
     set col [dict create]
     set k 1
     foreach sd {L R} {
@@ -128,45 +204,53 @@ proc emsoma::block {name params} {
                 if {$n eq "-" || ([dict exists $sides $n] && $sd in [dict get $sides $n])} { lappend seq $n }
             }
         }
-        foreach n $nets { if {$sd in [dict get $sides $n] && $n ni $seq} { lappend seq $n } }
+        set pool {}
+        foreach n $nets {
+            if {$sd ni [dict get $sides $n] || $n in $seq} continue
+            if {[dict get $p share] && $n ni $bports && [llength [dict get $sides $n]] == 1} {
+                lappend pool $n
+            } else { lappend seq $n }
+        }
         foreach n $seq {
             if {$n ne "-"} { dict set col $n $sd [snap [expr {$k * $pitch}]] }
             incr k
+        }
+        if {[llength $pool]} {
+            # height span of each pooled net's stubs on this side
+            set ivals {}
+            foreach n $pool {
+                set ys {}
+                foreach g $geo {
+                    lassign $g inst c gsd map far Y off wd bx0 by0 bx1
+                    if {$gsd ne $sd} continue
+                    set cpins [expr {[dict exists $c pins] ? [dict get $c pins] : [pins_of [dict get $c cell]]}]
+                    dict for {port net} $map {
+                        if {$net ne $n || ![dict exists $cpins $port]} continue
+                        lassign [dict get $cpins $port] layer x0 y0 x1 y1
+                        lappend ys [snap [expr {($y0 + $y1) / 2.0 + $Y - $by0}]]
+                    }
+                }
+                lappend ivals [list $n [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+            }
+            set tracks {}   ;# per shared column: top of its last span
+            set sg [rule share_gap]
+            foreach iv [lsort -real -index 1 $ivals] {
+                lassign $iv n ya yb
+                set t 0
+                while {$t < [llength $tracks] && [lindex $tracks $t] + $sg > $ya} { incr t }
+                if {$t == [llength $tracks]} { lappend tracks $yb } else { lset tracks $t $yb }
+                dict set col $n $sd [snap [expr {($k + $t) * $pitch}]]
+            }
+            incr k [llength $tracks]
         }
         if {$sd eq "L"} { incr k }
     }
     set spw [expr {$k * $pitch}]
 
-    cell_begin $name
-    # placement: L stack right-aligned at -sgap, R stack left-aligned at spw + sgap
-    set y [dict create L 0.0 R 0.0]
-    # the current shelf of each side: its bottom, the near instance's width, its top
-    set shelf [dict create L {0.0 0.0 0.0} R {0.0 0.0 0.0}]
-    set nearc [dict create]
-    set metal4 0
+    # placement in x: L stack right-aligned at -sgap, R stack left-aligned at spw + sgap
     set placed {}
-    foreach i [dict get $p insts] {
-        lassign $i inst c side map
-        set sd [string index $side 0]
-        set far [expr {[string index $side 1] eq "+"}]
-        lassign [bbox_of [dict get $c cell]] bx0 by0 bx1 by1
-        set wd [expr {$bx1 - $bx0}]; set ht [expr {$by1 - $by0}]
-        if {$far} {
-            lassign [dict get $shelf $sd] sy0 swd stop
-            if {$swd <= 0.0} { fail block usage "instance $inst on side $side has no near instance on side $sd before it (or that one has a far instance already)" }
-            if {[dict exists $nearc $sd metal4] && [dict get $nearc $sd metal4]} {
-                fail block usage "instance $inst on side $side: its Metal4 stubs would cross the near instance [dict get $nearc $sd cell], which routes on Metal4"
-            }
-            set Y [snap $sy0]
-            set off [expr {$sgap + $swd + $gap}]
-            dict set shelf $sd [list $sy0 -1.0 [expr {max($stop, $Y + $ht)}]]
-        } else {
-            set Y [snap [expr {max([dict get $y $sd], [lindex [dict get $shelf $sd] 2] + $gap)}]]
-            if {[lindex [dict get $shelf $sd] 2] == 0.0} { set Y [snap [dict get $y $sd]] }
-            set off $sgap
-            dict set shelf $sd [list $Y $wd [expr {$Y + $ht}]]
-            dict set nearc $sd $c
-        }
+    foreach g $geo {
+        lassign $g inst c sd map far Y off wd bx0 by0 bx1
         if {$sd eq "R"} {
             set X [snap [expr {$spw + $off}]]
             box values ${X}um ${Y}um ${X}um ${Y}um
@@ -181,10 +265,7 @@ proc emsoma::block {name params} {
         identify $inst
         select clear
         lappend placed [list $inst $c $sd $map $xf [expr {$Y - $by0}] $far]
-        if {$far || ([dict exists $c metal4] && [dict get $c metal4])} { set metal4 1 }
-        dict set y $sd [expr {max([dict get $y $sd], $Y + $ht + $gap)}]
     }
-    set top [expr {max([dict get $y L], [dict get $y R]) - $gap}]
 
     # stubs; reference netlist, rings and dummies in block coordinates
     set span [dict create]
@@ -269,7 +350,12 @@ proc emsoma::block {name params} {
     }
     # links (Metal2) above the instances for nets on both sides, then the columns
     set ylink [expr {$top + 1.0}]
-    set yports [expr {$ylink + [llength $nets] * $pitch + 1.0}]
+    set nlink [llength $nets]
+    if {[dict get $p compact]} {
+        set nlink 0
+        foreach n $nets { if {[llength [dict get $sides $n]] == 2} { incr nlink } }
+    }
+    set yports [expr {$ylink + $nlink * $pitch + 1.0}]
     set idx 0
     foreach n $nets {
         set both [expr {[llength [dict get $sides $n]] == 2}]
@@ -289,6 +375,8 @@ proc emsoma::block {name params} {
             set cx [dict get $col $n $s]
             set ylo [expr {[tcl::mathfunc::min {*}$ys] - $stw / 2.0 - 0.1}]
             set yhi [expr {[tcl::mathfunc::max {*}$ys] + $stw / 2.0 + 0.1}]
+            # at least the Metal3 minimum area (Mn.d) long
+            set yhi [expr {max($yhi, $ylo + [rule m2_area] / $sw + [rule grid])}]
             set labelled [expr {$isport && $s eq [lindex [dict get $sides $n] 0]}]
             # block ports end at staggered heights (one spine pitch apart), so a
             # parent block's straight stubs to them never share a height

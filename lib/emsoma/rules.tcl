@@ -117,4 +117,5 @@ namespace eval emsoma {
     dict set rules stub_w           0.24  ;# Metal2 stub width: = m2_track_w of the arrays, so stubs at their 0.45 pitch keep Mn.b
     dict set rules block_gap        4.00  ;# space between stacked instances: > NBL.c 3.2 (isolated wells) and n-well to p+ ring 0.62 + ring widths
     dict set rules spine_gap        1.50  ;# space between instances and the spine columns
+    dict set rules share_gap        1.00  ;# two nets on one spine column (share 1): stub centre to stub centre beyond Mn.b + the column ends (stub_w/2 + 0.10 each side)
 }

@@ -35,3 +35,25 @@ case block_shelf {
         [list NM $nm R {IN B OUT C VSS VSS}] \
         [list RA $ra R+ {RA_A C RA_B E RB_A D RB_B VSS VSS VSS}] ]]
 }
+
+# Stacked shelves (L^, several L+ on one shelf), columns shared by nets whose
+# stubs lie at different heights (share 1: C in the lower R shelf and G in the
+# upper one take one column), ports right above the links (compact 1): the
+# options the adder's floorplan uses.
+case block_stack {
+    set pm [emsoma::mirror block_stack_pm {type p kind simple w 2.0 l 4.0 units 2 ratio 1 style cc}]
+    set pf [emsoma::mirror block_stack_pf {type p kind simple w 1.0 l 2.0 units 1 ratio 2}]
+    set pg [emsoma::mirror block_stack_pg {type p kind simple w 1.0 l 2.0 units 1 ratio 1}]
+    set nm [emsoma::mirror block_stack_nm {type n kind simple w 2.0 l 4.0 units 2 ratio 1 style cc}]
+    set n2 [emsoma::mirror block_stack_n2 {type n kind simple w 1.0 l 2.0 units 1 ratio 1}]
+    set n3 [emsoma::mirror block_stack_n3 {type n kind simple w 1.0 l 2.0 units 1 ratio 2}]
+    set ra [emsoma::rarray block_stack_r {w 0.5 l 10 res {{RA 4} {RB 2}} pattern id dummies 1 ring 1 sub VSS}]
+    emsoma::block block_stack [list ports {VDD VSS A D} share 1 compact 1 insts [list \
+        [list PM $pm L  {IN A OUT B VDD VDD}] \
+        [list PF $pf L+ {IN B OUT E VDD VDD}] \
+        [list PG $pg L+ {IN E OUT F VDD VDD}] \
+        [list NM $nm R  {IN B OUT C VSS VSS}] \
+        [list RA $ra R+ {RA_A C RA_B F RB_A D RB_B VSS VSS VSS}] \
+        [list N2 $n2 R  {IN G OUT D VSS VSS}] \
+        [list N3 $n3 R^ {IN A OUT G VSS VSS}] ]]
+}

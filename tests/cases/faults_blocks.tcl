@@ -16,3 +16,10 @@ fault f_block_demo_open_stub {
     expect lvs
     plant  { emsoma::fault_open $contract NM_OUT }
 }
+# An open on a stacked far instance's Metal4 stub (block_stack: PG's input,
+# net E, which shares a spine column with another net).
+fault f_block_stack_open_far {
+    cell   block_stack
+    expect lvs
+    plant  { emsoma::fault_open $contract PG_IN }
+}
