@@ -18,9 +18,12 @@
 #         sizes); two rows without dummies give 1262 um2. The stacks are one
 #         finger of seven 10 um gates: the row ends touch one gate of seventy.
 #   NBS   nbs units' bottom stacks (1u/20u): IB0-9 (the IBIAS termination), NR, NV
-#   NBU   nbu units' bottom stacks (2.5u/50u): GN0-1, S10-17, S20-27; and the
-#         XMN mirror stacks MN_I, MN_O (7.5u/50u)
-#   NC    the nbs and nbu cascodes (2u/2u, 5u/2u), one finger each
+#   NBUA, NBUB  nbu units' bottom stacks (2.5u/50u), two arrays: GN0, S10-13,
+#         S20-23 and GN1, S14-17, S24-27 with the XMN mirror stacks MN_I, MN_O
+#         (7.5u/50u). One array of them was 56 um tall in rows of two: its
+#         middle rows lay 27 um from the ring's ties (LU.b, 20 um, is not in
+#         the kit's KLayout deck; the earlier 44 um array broke it by a row too)
+#   NC    the nbs and nbu cascodes (2u/2u, 5u/2u), one finger each, in two rows
 #   NMC   XMN's cascodes (100u/2u each, five units of two 10u fingers)
 #   PB    pbu units' stacks (2u/20u): PR, PS0-1, T10-17, T20-27
 #   PM    pmirror stacks (10u/20u) of XMP and XMD
@@ -64,6 +67,8 @@ case adder {
     # isolation of the converters' wells (a planted fault draws them on the substrate)
     set cv_iso 1
     set opts {bare 1 dstyle rail dummies 1 ring 1 uf 1}
+    # units per row of the stack arrays (their aspect ratio, for the floorplan)
+    set per_nbs 3; set per_nbu 2; set per_nc 20; set per_pb 3
 
     # ---- the V/I converter: four wells -------------------------------------
     # one stack per row (the two devices of a pair one above the other, same x
@@ -105,21 +110,31 @@ case adder {
         lappend cvi [list $wn $c $side $map]
     }
     set cvo {X - VG - A - B - C - D - O1 - O4 - VREF VDD VSS}
-    set cvc [emsoma::block adder_cv [list ports $cvports pitch 0.55 order [list L $cvo R $cvo] insts $cvi]]
+    set cvc [emsoma::block adder_cv [list ports $cvports pitch 0.55 compact 1 order [list L $cvo R $cvo] insts $cvi]]
 
     # ---- NMOS stacks -------------------------------------------------------------
     proc nbs_u {u} { return [list dev $u d ${u}_m g IBIAS s VSS] }
     set nbs [emsoma::mosarray adder adder_nbs [dict merge $opts [dict create type n w 1.0 l 20.0 \
-        rows [adder_pairs {IB0 IB1 IB2 NR IB3 IB4 IB5 IB6 NV IB7 IB8 IB9} 6 nbs_u] \
+        rows [adder_pairs {IB0 IB1 IB2 NR IB3 IB4 IB5 IB6 NV IB7 IB8 IB9} $per_nbs nbs_u] \
         rail VSS bulk VSS ports [concat [lmap {u d} $::adder_nbs {set u ${u}_m}] IBIAS VSS]]]]
     proc nbu_u {u} { return [list dev $u d ${u}_m g GN s VSS] }
-    set rows [adder_pairs {S10 S20 S11 S21 GN0 S12 S22 S13 S23 S14 S24 S15 S25 GN1 S16 S26 S17 S27} 3 nbu_u]
-    lappend rows [list [dict create dev MN_I d MN_mi g ND s VSS w 7.5 flip 1] [dict create dev MN_O d MN_mo g ND s VSS w 7.5]]
-    set nbu [emsoma::mosarray adder adder_nbu [dict merge $opts [dict create type n w 2.5 l 50.0 rows $rows \
-        rail VSS bulk VSS ports [concat [lmap {u d} $::adder_nbu {set u ${u}_m}] MN_mi MN_mo GN ND VSS]]]]
+    # two arrays (LU.b: every N+ within 20 um of a p+ tie, so an array with
+    # its ring is at most about 40 um tall), each with one GN reference unit
+    # in its middle row and four sinks of each converter; XMN's pair with the second
+    set nbu_halves {A {S10 S20 S11 S21 GN0 S12 S22 S13 S23} B {S14 S24 S15 S25 GN1 S16 S26 S17 S27}}
+    foreach {h order} $nbu_halves {
+        set rows [adder_pairs $order $per_nbu nbu_u]
+        set ports [lmap u $order {set u ${u}_m}]
+        if {$h eq "B"} {
+            lappend rows [list [dict create dev MN_I d MN_mi g ND s VSS w 7.5 flip 1] [dict create dev MN_O d MN_mo g ND s VSS w 7.5]]
+            lappend ports MN_mi MN_mo ND
+        }
+        set nbu$h [emsoma::mosarray adder adder_nbu[string tolower $h] [dict merge $opts [dict create type n w 2.5 l 50.0 rows $rows \
+            rail VSS bulk VSS ports [concat $ports GN VSS]]]]
+    }
     # cascodes: drain shared in pairs (the second of a pair flipped); no dummies (no ratio rests on them)
     set rows {}
-    foreach {list w g per} [list $::adder_nbs 2.0 IBIAS 6 $::adder_nbu 5.0 GN 6] {
+    foreach {list w g per} [list $::adder_nbs 2.0 IBIAS $per_nc $::adder_nbu 5.0 GN $per_nc] {
         set row {}; set i 0
         foreach {u d} $list {
             set x [dict create dev ${u}C d $d g $g s ${u}_m w $w]
@@ -145,11 +160,11 @@ case adder {
     # ---- PMOS stacks ---------------------------------------------------------------
     proc pbu_u {u} { return [list dev $u d ${u}_m g GP s VDD] }
     set pb [emsoma::mosarray adder adder_pb [dict merge $opts [dict create type p w 2.0 l 20.0 \
-        rows [adder_pairs {T10 T20 T11 T21 T12 T22 PR T13 T23 T14 T24 PS0 T15 T25 T16 T26 PS1 T17 T27} 5 pbu_u] \
+        rows [adder_pairs {T10 T20 T11 T21 T12 T22 PR T13 T23 T14 T24 PS0 T15 T25 T16 T26 PS1 T17 T27} $per_pb pbu_u] \
         rail VDD bulk VDD ports [concat [lmap {u d} $::adder_pbu {set u ${u}_m}] GP VDD]]]]
     set pm [emsoma::mosarray adder adder_pm [dict merge $opts [dict create type p w 10.0 l 20.0 \
-        rows [list [list {dev MP_I d MP_mi g SUMP s VDD flip 1} {dev MP_O d MP_mo g SUMP s VDD} \
-                         {dev MD_I d MD_mi g O1 s VDD flip 1} {dev MD_O d MD_mo g O1 s VDD}]] \
+        rows [list [list {dev MP_I d MP_mi g SUMP s VDD flip 1} {dev MP_O d MP_mo g SUMP s VDD}] \
+                   [list {dev MD_I d MD_mi g O1 s VDD flip 1} {dev MD_O d MD_mo g O1 s VDD}]] \
         rail VDD bulk VDD ports {MP_mi MP_mo MD_mi MD_mo SUMP O1 VDD}]]]
     set pv [emsoma::mosarray adder adder_pv [dict create type p w 1.0 l 10.0 uf 1 \
         rows {{{dev MPV d VCP g VCP s VDD}}} dummies 0 ring 1 rail VDD bulk VDD ports {VCP VDD}]]
@@ -181,7 +196,7 @@ case adder {
     # adjacent columns coupled T10_m to X1 by 92 fF and VCP to VG2 by 50 fF,
     # PSRR at 10 kHz fell to 22.9 dB on the extraction (measured)
     set ord {- X1 - X2 - VOUT - SUMP - O1 - ND -}
-    set pcw [emsoma::block adder_pcw [list ports $pcports gap 2.0 pitch 0.55 order [list L $ord R $ord] insts $pci]]
+    set pcw [emsoma::block adder_pcw [list ports $pcports gap 2.0 pitch 0.55 compact 1 order [list L $ord R $ord] insts $pci]]
 
     # ---- resistors ---------------------------------------------------------------------
     set ra [emsoma::rarray adder_ra {w 0.5 l 100 space 0.40 res {{RIN1 152}} pattern id dummies 1 ring 1 sub VSS}]
@@ -192,38 +207,55 @@ case adder {
     set map_pcw {}; foreach n $pcports { dict set map_pcw $n $n }
     set map_nc {}; foreach n $ncports { dict set map_nc $n $n }
     set map_nbs {}; foreach n [dict get $nbs ports] { dict set map_nbs $n $n }
-    set map_nbu {}; foreach n [dict get $nbu ports] { dict set map_nbu $n $n }
+    set map_nbuA {}; foreach n [dict get $nbuA ports] { dict set map_nbuA $n $n }
+    set map_nbuB {}; foreach n [dict get $nbuB ports] { dict set map_nbuB $n $n }
     set map_pb {}; foreach n [dict get $pb ports] { dict set map_pb $n $n }
     set cvmap1 [dict create X X1 VG VG1 VREF VREF O1 O1 O4 SUMP]
     set cvmap2 [dict create X X2 VG VG2 VREF VREF O1 O1 O4 SUMP]
     foreach m {cvmap1 cvmap2} { dict set $m [expr {$cv_iso ? "VDD" : "VSS"}] [expr {$cv_iso ? "VDD" : "VSS"}] }
-    set ordl {VIN1 VSS VIN2 - VG1 - - VG2 - X1 - - X2 - VOUT - SUMP - O1 - ND -}
-    set ordr {X1 - - X2 - VG1 - - VG2 - VOUT - VREF VSS IBIAS}
-    foreach {u d} [concat $::adder_nbs $::adder_nbu] { lappend ordr ${u}_m }
-    lappend ordr GN ND MN_mi MN_mo - O1 - SUMP -
-    # The floorplan and the column orders are chosen for the extraction's
-    # PSRR at 10 kHz, the tightest row. The supply's ripple rides on the PMOS
-    # bias nets (GP, VCP, the cascodes' sources T*_m, PR_m, PS*_m): their
-    # capacitance to quiet nets and to ground turns it into current into X and
-    # into the sinks (GN). Measured on the extraction: 30.1 dB at tt with no
-    # parasitic capacitor, 27.7 dB with those to ground only; more compact
-    # floorplans (0.150-0.251 mm2, also one with a 1.1 um column pitch) gave
-    # 20.6-24.9 dB against 25. The converters sit one above the other near the
-    # spine (beside each other, the far one's Metal4 stubs crossed the near
-    # one: 20.6 dB).
-    emsoma::block adder [list ports {VDD VSS VIN1 VIN2 VREF VOUT IBIAS} pitch 0.55 \
+    # The floorplan (0.108 mm2; 0.279 before). PSRR at 10 kHz is the
+    # tightest row on the extraction: the supply's ripple rides on the PMOS
+    # bias nets (GP, VCP, the cascodes' sources T*_m, PR_m, PS*_m, and SUMP,
+    # O1 at the PMOS mirrors' gates); their capacitance to the high-impedance
+    # nets (X, VG, VOUT, ND, GN, IBIAS) turns it into signal. Measured before:
+    # 30.1 dB at tt with no parasitic capacitor, 27.7 dB with those to ground
+    # only; the first compact floorplans (0.150-0.251 mm2) gave 20.6-24.9 dB,
+    # among them the converters beside each other (the far one's Metal4 stubs
+    # crossed the near one: 20.6 dB).
+    # Right of the spine the two converters one above the other, each with
+    # its input resistor beyond it on the same shelf (RA's and RB's Metal4
+    # stubs over their converter carry VIN, VG and VSS, no ripple), and MPV.
+    # Left: a shelf of R0 with the NMOS stacks beyond it (the nbu stacks and
+    # the cascodes), then a shelf of the PMOS stacks, XMN's cascodes and the
+    # nbs stacks, the PMOS cascodes' cell beyond them. The arrays' aspect
+    # ratios (units per row, above) fit these columns; LU.a keeps the pbu
+    # stacks in rows of three (in rows of two, 47 um tall, their middle lay
+    # farther than 20 um from the ring's ties: kit DRC).
+    # Spine columns: the high-impedance nets together, then the quiet ones,
+    # an empty column, then the nets that carry the ripple, and beyond them
+    # the shared columns of the units' inner nets (share 1: the nbu/nbs nets
+    # of the lower shelf and the pbu nets of the upper one take the same
+    # columns). Measured on the extraction, PSRR at 10 kHz (tt / ss -40 C /
+    # ff 125 C): 27.4 / 26.8 / 27.5 dB (before: 26.1 / 25.5 / 26.0). The
+    # grouping did better than spacing: an empty column beside every
+    # sensitive net gave 0.2-0.3 dB less on a 0.003 mm2 larger block, and the
+    # earlier order with its empty columns dropped lost 1.1-1.6 dB.
+    set ordl {ND VOUT GN IBIAS VG1 VG2 X1 X2 VREF VSS - SUMP O1 VCP GP VDD}
+    set ordr {VDD VCP SUMP O1 - VSS VREF VG1 VG2 X1 X2 VIN1 VIN2}
+    emsoma::block adder [list ports {VDD VSS VIN1 VIN2 VREF VOUT IBIAS} pitch 0.55 compact 1 share 1 \
         order [list L $ordl R $ordr] insts [list \
-        [list RA  $ra  L  {RIN1_A VIN1 RIN1_B VG1 VSS VSS}] \
-        [list RB  $rb  L+ {RIN2_A VIN2 RIN2_B VG2 VSS VSS}] \
-        [list PCW $pcw L  $map_pcw] \
-        [list PV  $pv  L  {VCP VCP VDD VDD}] \
         [list CV1 $cvc R  $cvmap1] \
+        [list RA  $ra  R+ {RIN1_A VIN1 RIN1_B VG1 VSS VSS}] \
         [list CV2 $cvc R  $cvmap2] \
-        [list NBU $nbu R  $map_nbu] \
-        [list NBS $nbs R  $map_nbs] \
-        [list PB  $pb  R  $map_pb] \
-        [list PM  $pm  R  {MP_mi MP_mi MP_mo MP_mo MD_mi MD_mi MD_mo MD_mo SUMP SUMP O1 O1 VDD VDD}] \
-        [list RC  $rc  R+ {R0_A VOUT R0_B VREF VSS VSS}] \
-        [list NC  $nc  R  $map_nc] \
-        [list NMC $nmc R+ {ND ND VOUT VOUT MN_mi MN_mi MN_mo MN_mo VSS VSS}] ]]
+        [list RB  $rb  R+ {RIN2_A VIN2 RIN2_B VG2 VSS VSS}] \
+        [list PV  $pv  R^ {VCP VCP VDD VDD}] \
+        [list RC  $rc  L  {R0_A VOUT R0_B VREF VSS VSS}] \
+        [list NBUA $nbuA L+ $map_nbuA] \
+        [list NBUB $nbuB L+ $map_nbuB] \
+        [list NC  $nc  L+ $map_nc] \
+        [list PB  $pb  L  $map_pb] \
+        [list PM  $pm  L^ {MP_mi MP_mi MP_mo MP_mo MD_mi MD_mi MD_mo MD_mo SUMP SUMP O1 O1 VDD VDD}] \
+        [list NMC $nmc L^ {ND ND VOUT VOUT MN_mi MN_mi MN_mo MN_mo VSS VSS}] \
+        [list NBS $nbs L^ $map_nbs] \
+        [list PCW $pcw L+ $map_pcw] ]]
 }

@@ -29,10 +29,10 @@ fault f_adder_no_ring {
     redraw {{adder_nbs [dict merge $opts [dict create type n} {adder_nbs [dict merge $opts [dict create ring 0 type n}}
 }
 
-# Dummies removed: the nbu stacks (the sinks and their reference) drawn
-# without their rail dummies.
+# Dummies removed: the nbu stacks (the sinks and their reference, both
+# arrays) drawn without their rail dummies.
 fault f_adder_no_dummy {
     cell   adder
     expect dummies_missing_mos
-    redraw {{adder_nbu [dict merge $opts [dict create type n} {adder_nbu [dict merge $opts [dict create dummies 0 type n}}
+    redraw {{adder_nbu[string tolower $h] [dict merge $opts [dict create type n} {adder_nbu[string tolower $h] [dict merge $opts [dict create dummies 0 type n}}
 }
