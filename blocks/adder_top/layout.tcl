@@ -1,20 +1,32 @@
 # Layout of adder_top (blocks/adder_top/adder_top.sch): the adder biased by its
-# own reference, each placed whole as drawn and signed off in its own folder
-# (blocks/adder/layout.tcl, blocks/bias/layout.tcl), routed by emsoma::block:
-# both right of the spine, the reference below the adder; their supplies and
-# the bias current (bias IOUT -> adder IBIAS) on the spine's Metal3 columns,
-# IBIAS (the adder's termination, a high-impedance node) apart from the
-# supply columns. The reference left of the spine, beside the adder, left
-# 201 x 380 um empty above it: 0.391 mm2; stacked, 0.360 mm2 (measured).
-# The area is the adder's (0.279 mm2, blocks/adder/README.md): the brief's
-# 0.04 mm2 is not met by this floorplan.
+# own reference, routed by emsoma::block. The adder is placed whole as drawn
+# and signed off in its own folder (blocks/adder/layout.tcl), right of the
+# spine; the reference's cells (blocks/bias/layout.tcl: the same arrays and
+# resistor, drawn by its case, which lists them in ::bias_insts) are stacked
+# left of the spine, beside the adder, in one column as tall as the adder:
+# the reference as a block (201.5 x 125.9 um) beside the adder would leave
+# 201.5 x 104 um empty above it, and below it 0.36 mm2 (measured on main).
+# Their supplies and the bias current (the reference's IOUT -> the adder's
+# IBIAS) are on the spine's Metal3 columns, IBIAS (the adder's termination, a
+# high-impedance node) kept off the supply columns.
 uses adder bias
 
 case adder_top {
     set a [namespace eval :: [dict get $::cases adder]]
-    set b [namespace eval :: [dict get $::cases bias]]
-    emsoma::block adder_top [list ports {VDD VSS VIN1 VIN2 VREF VOUT} pitch 0.55 \
-        order {R {- IBIAS - VDD VSS}} insts [list \
-        [list B $b R {VDD VDD VSS VSS IOUT IBIAS}] \
-        [list A $a R {VDD VDD VSS VSS VIN1 VIN1 VIN2 VIN2 VREF VREF VOUT VOUT IBIAS IBIAS}] ]]
+    # drawing the reference's case draws its cells and lists them in ::bias_insts
+    namespace eval :: [dict get $::cases bias]
+    set insts {}
+    # bottom to top: the resistor, the NMOS arrays, then the PMOS ones (as in
+    # the reference's own block, where the NMOS face the spine from the right)
+    foreach name {R NA NF NCC NS1 PA PS PCP PCB} {
+        set i [lsearch -inline -index 0 $::bias_insts $name]
+        lassign $i inst c side map
+        # the reference's output is the adder's bias input
+        set m {}
+        dict for {port net} $map { dict set m $port [expr {$net eq "IOUT" ? "IBIAS" : $net}] }
+        lappend insts [list B$inst $c L $m]
+    }
+    lappend insts [list A $a R {VDD VDD VSS VSS VIN1 VIN1 VIN2 VIN2 VREF VREF VOUT VOUT IBIAS IBIAS}]
+    emsoma::block adder_top [list ports {VDD VSS VIN1 VIN2 VREF VOUT} pitch 0.55 compact 1 \
+        order {L {- IBIAS - PC PG A B S2 Y VSS VDD} R {- IBIAS - VDD VSS}} insts $insts]
 }

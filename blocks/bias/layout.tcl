@@ -53,7 +53,8 @@ case bias {
     set ns1 [emsoma::mosarray bias bias_ns1 [dict create type n w 0.3 l 10.0 uf 1 \
         rows [list [list [bias_unit MS1 PG Y A]]] dummies 1 ring 1 rail VSS bulk VSS ports {PG Y A VSS}]]
     set r [emsoma::rarray bias_r {w 0.5 l 50 res {{R1 20} {R2 72}} pattern id dummies 1 ring 1 sub VSS}]
-    emsoma::block bias [list ports {VDD VSS IOUT} insts [list \
+    # the instances in ::bias_insts too: adder_top places them beside the adder
+    set ::bias_insts [list \
         [list R   $r   L {R1_A S2 R1_B VSS R2_A B R2_B VSS VSS VSS}] \
         [list PA  $pa  L {A A PG PG IOUT IOUT PC PC VDD VDD}] \
         [list PS  $ps  L {Y Y PG PG VDD VDD}] \
@@ -62,5 +63,6 @@ case bias {
         [list NA  $na  R {A A B B PG PG S2 S2 Y Y VSS VSS}] \
         [list NF  $nf  R {PC PC A A B B VSS VSS}] \
         [list NCC $ncc R {A A VSS VSS}] \
-        [list NS1 $ns1 R {PG PG Y Y A A VSS VSS}] ]]
+        [list NS1 $ns1 R {PG PG Y Y A A VSS VSS}] ]
+    emsoma::block bias [list ports {VDD VSS IOUT} insts $::bias_insts]
 }
