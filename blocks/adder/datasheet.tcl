@@ -64,7 +64,7 @@ and sizes (the isolated wells as the kit's isolbox with their drawn area), guard
 (rows below). Magic's extraction with parasitic capacitance is build/adder/pex/adder.spice (subcircuit adder,
 same pins as the schematic); the benches run on it at tt, ss_m40_3v0 and ff_125_3v6 (view pex).
 "
-if {[file exists $gds]} { ds::layout_png layout $gds adder "the adder's layout: converters and NMOS stacks right of the spine, rppd arrays and the PMOS cascodes' wells left" }
+if {[file exists $gds]} { ds::layout_png layout $gds adder "the adder's layout: the converters with their input resistors right of the spine; R0, the NMOS and PMOS stacks and the PMOS cascodes' cell left" }
 
 ds::md "## Extracted layout beside the schematic\n"
 ds::md "| figure | unit | corner | schematic | extracted (pex) | limit |\n|---|---|---|---|---|---|"

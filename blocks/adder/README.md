@@ -50,16 +50,31 @@ The adder is drawn whole from the library and routed on `emsoma::block`'s
 two-sided spine; `make` signs it off with the kit's full KLayout DRC deck (0
 markers), KLayout LVS against `adder.sch` (match with pins and sizes, no black
 boxes) and the structure check (guard rings around every device and resistor,
-dummies on the matched arrays). Bounding box 562 x 496 um = 0.279 mm2.
+dummies on the matched arrays). Bounding box 471.4 x 230.0 um = 0.108 mm2
+(the first layout, 562 x 496 um = 0.279 mm2, had the same cells on two
+plain stacks).
+
+Floorplan (left of the spine mirrored; a far instance's stubs run on Metal4
+over the near one beside it):
+
+    L2  [PCW]  [PB PM NMC NBS]  |     | [CV2 PV] [RB]   R2
+    L1  [NBUA NBUB NC]  [RC]    |spine| [CV1]    [RA]   R1
 
 | part | what |
 |---|---|
-| CV1, CV2 | the V/I converter (`vi_converter.sch`), one sub-block placed twice: four isolated p-wells (`emsoma::mosarray iso 1`: p+ ring on the pair's bulk, nBuLay under an n-well ring), each holding its pair of 5u/70u stacks one above the other |
-| NBS, NBU, NC | the nbs and nbu units: bottom stacks in two rail-dummied arrays (1u/20u, 2.5u/50u; XMN's 7.5u/50u stacks with them), cascodes in one array |
-| PB, PM | the pbu stacks (2u/20u) and the pmirror stacks (10u/20u), rail dummies |
+| CV1, CV2 | the V/I converter (`vi_converter.sch`), one sub-block placed twice: four isolated p-wells (`emsoma::mosarray iso 1`: p+ ring on the pair's bulk, nBuLay under an n-well ring), each holding its pair of 5u/70u stacks one above the other; each converter with its input resistor beyond it |
+| NBS, NBUA, NBUB, NC | the nbs and nbu units: bottom stacks in rail-dummied arrays (1u/20u in rows of three; 2.5u/50u in rows of two, in two arrays each with a GN reference unit in its middle row, XMN's 7.5u/50u stacks with the second), cascodes in one array of two rows |
+| PB, PM | the pbu stacks (2u/20u, rows of three) and the pmirror stacks (10u/20u, two rows), rail dummies |
 | PCW | the 23 PMOS cascodes, each in its own n-well (bulk = its source, as in `pbu.sch`, `pmirror.sch`) |
 | NMC, PV | XMN's cascodes (100u/2u each); MPV |
 | RA, RB, RC | RIN1, RIN2 and R0, each its own rppd array with dummy segments and a p+ ring |
+
+Latch-up distance (LU.a, LU.b: every P+ and N+ active within 20 um of its
+well or substrate tie) sets the arrays' heights: the pbu stacks in rows of
+two (47 um tall) failed LU.a in the kit deck, and an array of all 20 nbu
+stacks broke LU.b, which the kit's KLayout deck does not check (the first
+layout's 44 um array broke it by one row as well; checked with a script of
+our own), so the nbu stacks are two arrays of at most 37 um.
 
 Net names follow the flattened schematic (`T13_m` is the inner net of pbu unit
 XT1[3]): LVS tells the parallel identical units apart by these names.
@@ -80,16 +95,26 @@ What the extraction showed, and what the layout does about it (measured):
 - *R0 apart from RIN1.* Interdigitated, the input line coupled into the output
   resistor (6 fF per neighbouring pair of bodies): bandwidth 62 -> 42 kHz.
 - *The supply's ripple rides on the PMOS bias nets* (GP, VCP, the cascodes'
-  sources): their capacitance to quiet nets and to ground becomes current into
-  X and the sinks. Spine column order (`order`, empty columns) keeps the
-  high-impedance nets (X, VG, VOUT, GN) off those nets, and the rows of the
-  wells put a quiet track beside each gate track. PSRR at 10 kHz is the
-  tightest row on the extraction (25.5-26.1 dB against 25); it moved between
-  17 and 26 dB with the floorplan, and more compact floorplans (0.150-0.251
-  mm2) failed it. Area is where this layout is weakest: 0.279 mm2 against the
-  0.048 mm2 hand estimate (the spine's columns, the 23 single-cascode wells,
-  the long 10 um-gate stacks' tracks, the rings, and the floorplan kept for
-  PSRR).
+  sources, and SUMP, O1 at the PMOS mirrors' gates): their capacitance to
+  the high-impedance nets (X, VG, VOUT, ND, GN, IBIAS) becomes current into X
+  and the sinks. PSRR at 10 kHz is the tightest row on the extraction: 25.5-
+  26.1 dB on the first layout, 27.4 / 26.8 / 27.5 dB (tt / ss -40 C / ff
+  125 C) on this one. Spine column order (`order`) groups the high-impedance
+  nets, then the quiet ones, an empty column, then the ripple nets and the
+  units' inner nets (shared columns, `share 1`). Grouping did better than
+  spacing: an empty column beside every sensitive net cost 0.003 mm2 and
+  gave 0.2-0.3 dB less; dropping the empty columns of an earlier order lost
+  1.1-1.6 dB. Earlier compact floorplans (0.150-0.251 mm2) had failed the
+  row, one with the converters beside each other (the far one's Metal4 stubs
+  crossed the near one: 20.6 dB); here the converters sit one above the
+  other at the spine and only their input resistors' stubs (VIN, VG, VSS)
+  cross them.
+- *Area.* 0.108 mm2 against the hand estimate's 0.048 mm2: the instances' own
+  boxes are 0.080 mm2 (the three rppd arrays 0.036, the converters 0.017 of
+  which 0.012 is isolated well, the PMOS cascodes' cell 0.008, the MOS stacks
+  0.019), the spine (40 um: 73 column places at 0.55 um, 64 used) 0.009, the
+  link and port rows 0.005 and the gaps between instances (4 um, NBL.c/NW.b1)
+  and unfilled corners 0.014.
 
 ## Benches (`bench.tcl`)
 

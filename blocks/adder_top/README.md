@@ -18,10 +18,12 @@ the block, so no bench current source is left:
 
 ## What is signed off on main
 
-- Layout (`layout.tcl`): the adder and the reference placed whole as each is
-  drawn and signed off in its own folder (`uses adder bias`), routed by
-  `emsoma::block`, the reference stacked below the adder. Bounding box
-  567.8 x 634.0 um = 0.360 mm2.
+- Layout (`layout.tcl`): the adder placed whole as drawn and signed off in
+  its own folder, right of the spine; the reference's cells (the same arrays
+  and resistor its own case draws, `::bias_insts`) stacked in one column left
+  of the spine, beside the adder; routed by `emsoma::block`. Bounding box
+  596.0 x 237.0 um = 0.141 mm2 (0.360 with the reference as a block below
+  the adder; as a block beside it, 201.5 x 104 um of it would stay empty).
 - Kit DRC, full deck: 0 markers. LVS against `adder_top.sch`: match, 372
   devices, pins and sizes. The flat LVS names a net by its label alone, so the
   reference netlist keeps the placed blocks' own net names
@@ -38,12 +40,11 @@ the block, so no bench current source is left:
 
 ## What is not met (why issue 7 stays open)
 
-- **Area.** 0.360 mm2 against the brief's 0.04 mm2. It is the adder's layout
-  (0.279 mm2, blocks/adder/README.md: the spine's columns, 23 single-cascode
-  wells, the floorplan kept for the adder's PSRR at 10 kHz) plus the
-  reference (0.023 mm2). The hand analysis puts the adder alone at 0.048 mm2
-  (the rppd resistors are 58 % of it), so the brief's figure needs a new
-  adder floorplan, not a tighter top.
+- **Area.** 0.141 mm2 against the brief's 0.04 mm2, which cannot hold even
+  the rppd arrays (453 segments at the minimum 0.9 um pitch: about 0.039
+  mm2). It is the adder's layout (0.108 mm2, blocks/adder/README.md says
+  where it goes) plus the reference's cells (0.011 mm2 of cells in a column
+  110 um wide, 45 um of it empty above them) and the top's spine (15 um).
 - **PSRR at 10 kHz on the extraction.** The reference's IOUT carries the
   supply's ripple into the adder's IBIAS (13 nA/V at 10 kHz on the schematic,
   21 nA/V on the extraction), and the adder's IBIAS -> VOUT sensitivity is
