@@ -33,6 +33,9 @@
 # Metal4 stubs of far instances never meet each other: far instances of one
 # shelf are stacked, shelves do not overlap in height, and the L stubs end
 # left of every R column.
+# stack_gap: the space between instances stacked in a shelf's column (L^
+# on the near one, a further L+ on the far one; default: gap), at least
+# NW.b1; where either of the two holds an isolated well, gap (NBL.c) applies.
 # compact 1: the port rows start right above the Metal2 links drawn (one
 # pitch per net on both sides) instead of one pitch per net of the block.
 #
@@ -42,7 +45,7 @@
 namespace eval emsoma {}
 
 proc emsoma::block_check {params} {
-    set defs [dict create insts {} ports {} gap {} pitch {} order {} compact 0 share 0]
+    set defs [dict create insts {} ports {} gap {} stack_gap {} pitch {} order {} compact 0 share 0]
     need_keys block $params $defs
     set p [dict merge $defs $params]
     if {![llength [dict get $p insts]]} { fail block usage "insts is empty" }
@@ -66,6 +69,8 @@ proc emsoma::block_check {params} {
     check_enum block compact [dict get $p compact] {0 1}
     check_enum block share [dict get $p share] {0 1}
     if {[dict get $p gap] eq {}} { dict set p gap [rule block_gap] }
+    if {[dict get $p stack_gap] eq {}} { dict set p stack_gap [dict get $p gap] }
+    check_len block stack_gap [dict get $p stack_gap] [rule nw_s_diffnet] 100 NW.b1
     # spine pitch: the Via2/Via3 pads (0.29 along x) lie inside the 0.30 column,
     # so the columns need only Mn.b between them
     if {[dict get $p pitch] eq {}} { dict set p pitch [rule spine_pitch] }
@@ -107,7 +112,7 @@ proc emsoma::via3_at {x y} {
 
 proc emsoma::block {name params} {
     set p [block_check $params]
-    set gap [dict get $p gap]
+    set gap [dict get $p gap]; set stgap [dict get $p stack_gap]
     set sgap [rule spine_gap]; set pitch [dict get $p pitch]; set sw [rule spine_w]
     set stw [rule stub_w]
     set bports [dict get $p ports]
@@ -150,6 +155,7 @@ proc emsoma::block {name params} {
         load $name -silent
         set wd [expr {$bx1 - $bx0}]; set ht [expr {$by1 - $by0}]
         set cm4 [expr {[dict exists $c metal4] && [dict get $c metal4]}]
+        set ciso [expr {[dict exists $c isolbox] && [llength [dict get $c isolbox]]}]
         if {($far || $stack) && ![dict exists $shelf $sd]} {
             fail block usage "instance $inst on side $side has no near instance on side $sd before it"
         }
@@ -159,9 +165,11 @@ proc emsoma::block {name params} {
                 fail block usage "instance $inst on side $side: its Metal4 stubs would cross the near instance [dict get $sh m4], which routes on Metal4"
             }
             if {[dict get $sh foff] eq {}} { dict set sh foff [expr {$sgap + [dict get $sh nw] + $gap}] }
-            set Y [snap [expr {[dict get $sh ftop] eq {} ? [dict get $sh y0] : [dict get $sh ftop] + $gap}]]
+            set g [expr {$ciso || [dict get $sh fiso] ? $gap : $stgap}]
+            set Y [snap [expr {[dict get $sh ftop] eq {} ? [dict get $sh y0] : [dict get $sh ftop] + $g}]]
             set off [dict get $sh foff]
             dict set sh ftop [expr {$Y + $ht}]
+            dict set sh fiso $ciso
         } elseif {$stack} {
             set sh [dict get $shelf $sd]
             if {[dict get $sh foff] ne {} && $sgap + $wd + $gap > [dict get $sh foff] + 1e-6} {
@@ -170,15 +178,18 @@ proc emsoma::block {name params} {
             if {[dict get $sh foff] ne {} && $cm4} {
                 fail block usage "instance $inst on side $side routes on Metal4 and its shelf has far instances"
             }
-            set Y [snap [expr {[dict get $sh ntop] + $gap}]]
+            set g [expr {$ciso || [dict get $sh niso] ? $gap : $stgap}]
+            set Y [snap [expr {[dict get $sh ntop] + $g}]]
             set off $sgap
+            dict set sh niso $ciso
             dict set sh nw [expr {max([dict get $sh nw], $wd)}]
             dict set sh ntop [expr {$Y + $ht}]
             if {$cm4} { dict set sh m4 [dict get $c cell] }
         } else {
             set Y [snap [dict get $y $sd]]
             set off $sgap
-            set sh [dict create y0 $Y nw $wd ntop [expr {$Y + $ht}] foff {} ftop {} m4 [expr {$cm4 ? [dict get $c cell] : {}}]]
+            set sh [dict create y0 $Y nw $wd ntop [expr {$Y + $ht}] foff {} ftop {} m4 [expr {$cm4 ? [dict get $c cell] : {}}] \
+                        niso $ciso fiso 0]
         }
         dict set sh top [expr {max([dict get $sh ntop], [dict get $sh ftop] eq {} ? 0.0 : [dict get $sh ftop])}]
         dict set shelf $sd $sh

@@ -36,10 +36,10 @@ case block_shelf {
         [list RA $ra R+ {RA_A C RA_B E RB_A D RB_B VSS VSS VSS}] ]]
 }
 
-# Stacked shelves (L^, several L+ on one shelf), columns shared by nets whose
-# stubs lie at different heights (share 1: C in the lower R shelf and G in the
-# upper one take one column), ports right above the links (compact 1): the
-# options the adder's floorplan uses.
+# Stacked shelves (L^, several L+ on one shelf, stack_gap between the stacked
+# ones), columns shared by nets whose stubs lie at different heights (share 1:
+# C in the lower R shelf and G in the upper one take one column), ports right
+# above the links (compact 1): the options the adder's floorplan uses.
 case block_stack {
     set pm [emsoma::mirror block_stack_pm {type p kind simple w 2.0 l 4.0 units 2 ratio 1 style cc}]
     set pf [emsoma::mirror block_stack_pf {type p kind simple w 1.0 l 2.0 units 1 ratio 2}]
@@ -48,7 +48,7 @@ case block_stack {
     set n2 [emsoma::mirror block_stack_n2 {type n kind simple w 1.0 l 2.0 units 1 ratio 1}]
     set n3 [emsoma::mirror block_stack_n3 {type n kind simple w 1.0 l 2.0 units 1 ratio 2}]
     set ra [emsoma::rarray block_stack_r {w 0.5 l 10 res {{RA 4} {RB 2}} pattern id dummies 1 ring 1 sub VSS}]
-    emsoma::block block_stack [list ports {VDD VSS A D} share 1 compact 1 insts [list \
+    emsoma::block block_stack [list ports {VDD VSS A D} stack_gap 2.0 share 1 compact 1 insts [list \
         [list PM $pm L  {IN A OUT B VDD VDD}] \
         [list PF $pf L+ {IN B OUT E VDD VDD}] \
         [list PG $pg L+ {IN E OUT F VDD VDD}] \
