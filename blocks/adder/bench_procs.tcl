@@ -201,13 +201,14 @@ proc ids {path type} {
 }
 # the extracted devices behind each schematic device the benches read: type,
 # gate net, source-or-drain net (top-level names; the converter's inner nets
-# of instance CV1 as xa.xcv1/NET); for the stacks, the device at the drain end
+# of instance CV1 as CV1/NET or xa.xcv1/NET, pexdev::canon); for the stacks,
+# the device at the drain end
 proc viewtag {} { return [expr {$::view eq "schematic" ? "" : "$::view\_"}] }
 set pex_sel {
     xmp.xci {p VCP SUMP} xmp.xco {p VCP VOUT} xmd.xci {p VCP O1} xmd.xco {p VCP ND}
     xmn.xci {n ND ND}    xmn.xco {n ND VOUT}
-    xc1.xm8.xm1 {n CV1/A CV1/B} xc1.xm7.xm1 {n CV1/A xa.xcv1/D}
-    xc1.xm5.xm1 {n CV1/B CV1/A} xc1.xm6.xm1 {n CV1/B xa.xcv1/C}
+    xc1.xm8.xm1 {n CV1/A CV1/B} xc1.xm7.xm1 {n CV1/A CV1/D}
+    xc1.xm5.xm1 {n CV1/B CV1/A} xc1.xm6.xm1 {n CV1/B CV1/C}
 }
 # The devices of a hierarchical extracted netlist, flattened from subcircuit
 # 'top' called as instance 'path': list of {type(n|p) ngspice-path d g s b l},
@@ -253,12 +254,25 @@ proc pexdev::walk {subs sub path map outv} {
         }
     }
 }
-# ngspice paths of the devices of type t with gate net g and drain or source net n
+# ngspice paths of the devices of type t with gate net g and drain or source net n.
+# A subcircuit's inner net is named either way: Magic exports it to the parent
+# (CV1/D) when something there touches it (a parasitic capacitor of the
+# parent's wiring), else it stays the instance's own (xa.xcv1/D); both name
+# the same node here (the adder's floorplan moved C and D of the converters
+# from the one to the other)
+proc pexdev::canon {n} {
+    # xa.xcv1.xwa/NET (instance path below the top's own, then the net) -> cv1/wa/NET
+    if {[regexp {^([^/]*\.[^/]*)/(.+)$} $n -> path net]} {
+        set n [join [concat [lmap c [lrange [split $path .] 1 end] {string range $c 1 end}] [list $net]] /]
+    }
+    return [string tolower $n]
+}
 proc pexdev::find {devs t g n} {
     set out {}
+    set g [pexdev::canon $g]; set n [pexdev::canon $n]
     foreach d $devs {
         lassign $d dt p dn gn sn
-        if {$dt eq $t && $gn eq $g && ($dn eq $n || $sn eq $n)} { lappend out $p }
+        if {$dt eq $t && [pexdev::canon $gn] eq $g && ([pexdev::canon $dn] eq $n || [pexdev::canon $sn] eq $n)} { lappend out $p }
     }
     return $out
 }
