@@ -213,7 +213,7 @@ case adder {
     set cvmap1 [dict create X X1 VG VG1 VREF VREF O1 O1 O4 SUMP]
     set cvmap2 [dict create X X2 VG VG2 VREF VREF O1 O1 O4 SUMP]
     foreach m {cvmap1 cvmap2} { dict set $m [expr {$cv_iso ? "VDD" : "VSS"}] [expr {$cv_iso ? "VDD" : "VSS"}] }
-    # The floorplan (0.108 mm2; 0.279 before). PSRR at 10 kHz is the
+    # The floorplan (0.107 mm2; 0.279 before). PSRR at 10 kHz is the
     # tightest row on the extraction: the supply's ripple rides on the PMOS
     # bias nets (GP, VCP, the cascodes' sources T*_m, PR_m, PS*_m, and SUMP,
     # O1 at the PMOS mirrors' gates); their capacitance to the high-impedance
@@ -230,19 +230,27 @@ case adder {
     # nbs stacks, the PMOS cascodes' cell beyond them. The arrays' aspect
     # ratios (units per row, above) fit these columns; LU.a keeps the pbu
     # stacks in rows of three (in rows of two, 47 um tall, their middle lay
-    # farther than 20 um from the ring's ties: kit DRC).
-    # Spine columns: the high-impedance nets together, then the quiet ones,
-    # an empty column, then the nets that carry the ripple, and beyond them
-    # the shared columns of the units' inner nets (share 1: the nbu/nbs nets
-    # of the lower shelf and the pbu nets of the upper one take the same
-    # columns). Measured on the extraction, PSRR at 10 kHz (tt / ss -40 C /
-    # ff 125 C): 27.4 / 26.8 / 27.5 dB (before: 26.1 / 25.5 / 26.0). The
-    # grouping did better than spacing: an empty column beside every
-    # sensitive net gave 0.2-0.3 dB less on a 0.003 mm2 larger block, and the
-    # earlier order with its empty columns dropped lost 1.1-1.6 dB.
-    set ordl {ND VOUT GN IBIAS VG1 VG2 X1 X2 VREF VSS - SUMP O1 VCP GP VDD}
-    set ordr {VDD VCP SUMP O1 - VSS VREF VG1 VG2 X1 X2 VIN1 VIN2}
-    emsoma::block adder [list ports {VDD VSS VIN1 VIN2 VREF VOUT IBIAS} pitch 0.55 compact 1 share 1 \
+    # farther than 20 um from the ring's ties: kit DRC). Instances stacked in
+    # a column stand 2.0 um apart (stack_gap: NW.b1 1.8 between n-wells of
+    # different nets), 4.0 um where a converter's isolated wells are (NBL.c).
+    # Spine columns. Two couplings matter: the ripple nets (SUMP, O1, VCP,
+    # GP, VDD and the pbu inner nets) on the high-impedance ones (PSRR), and
+    # the nets that swing with the signal (VIN, X, ND, VOUT, SUMP, O1) on the
+    # bias nets (GN, IBIAS, VCP, GP) and on the other converter (settling).
+    # So: the NMOS bias nets beside VSS, then the virtual grounds and VREF,
+    # the signal nets one column apart, the ripple nets together, and
+    # beyond them the shared columns of the units' inner nets (share 1: the
+    # nbu/nbs nets of the lower shelf and the pbu nets of the upper one take
+    # the same columns). Measured on the extraction (tt / ss -40 C / ff 125
+    # C): PSRR at 10 kHz 26.7 / 26.1 / 26.5 dB (first layout 26.1 / 25.5 /
+    # 26.0), settling 39 / 35 / 48 us (limit 50). An order that grouped the
+    # high-impedance nets (ND VOUT GN IBIAS VG1 VG2 X1 X2 side by side) gave
+    # 27.4 / 26.8 / 27.5 dB on a 0.108 mm2 block but settled in 52-63 us:
+    # VOUT beside GN coupled 34 fF, and the output's step, through GN's 10 pF
+    # of nbu gates, came back as a 6 % dip 10 us later.
+    set ordl {IBIAS GN VSS VG1 VG2 VREF X1 - X2 - ND - VOUT - SUMP O1 - VCP GP VDD}
+    set ordr {VDD VCP - O1 SUMP - X2 - X1 - VG2 VG1 VREF VSS VIN1 VIN2}
+    emsoma::block adder [list ports {VDD VSS VIN1 VIN2 VREF VOUT IBIAS} pitch 0.55 stack_gap 2.0 compact 1 share 1 \
         order [list L $ordl R $ordr] insts [list \
         [list CV1 $cvc R  $cvmap1] \
         [list RA  $ra  R+ {RIN1_A VIN1 RIN1_B VG1 VSS VSS}] \

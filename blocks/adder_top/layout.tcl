@@ -3,9 +3,10 @@
 # and signed off in its own folder (blocks/adder/layout.tcl), right of the
 # spine; the reference's cells (blocks/bias/layout.tcl: the same arrays and
 # resistor, drawn by its case, which lists them in ::bias_insts) are stacked
-# left of the spine, beside the adder, in one column as tall as the adder:
-# the reference as a block (201.5 x 125.9 um) beside the adder would leave
-# 201.5 x 104 um empty above it, and below it 0.36 mm2 (measured on main).
+# left of the spine, beside the adder, in one column no taller than the
+# adder: 599.8 x 232.9 um = 0.140 mm2. The reference as a block (201.5 x
+# 125.9 um) beside the adder would leave 201.5 x 100 um empty above it
+# (0.160 mm2); below the adder it made 0.360 mm2 (measured on main).
 # Their supplies and the bias current (the reference's IOUT -> the adder's
 # IBIAS) are on the spine's Metal3 columns, IBIAS (the adder's termination, a
 # high-impedance node) kept off the supply columns.

@@ -50,7 +50,7 @@ The adder is drawn whole from the library and routed on `emsoma::block`'s
 two-sided spine; `make` signs it off with the kit's full KLayout DRC deck (0
 markers), KLayout LVS against `adder.sch` (match with pins and sizes, no black
 boxes) and the structure check (guard rings around every device and resistor,
-dummies on the matched arrays). Bounding box 471.4 x 230.0 um = 0.108 mm2
+dummies on the matched arrays). Bounding box 475.2 x 226.0 um = 0.107 mm2
 (the first layout, 562 x 496 um = 0.279 mm2, had the same cells on two
 plain stacks).
 
@@ -98,23 +98,27 @@ What the extraction showed, and what the layout does about it (measured):
   sources, and SUMP, O1 at the PMOS mirrors' gates): their capacitance to
   the high-impedance nets (X, VG, VOUT, ND, GN, IBIAS) becomes current into X
   and the sinks. PSRR at 10 kHz is the tightest row on the extraction: 25.5-
-  26.1 dB on the first layout, 27.4 / 26.8 / 27.5 dB (tt / ss -40 C / ff
-  125 C) on this one. Spine column order (`order`) groups the high-impedance
-  nets, then the quiet ones, an empty column, then the ripple nets and the
-  units' inner nets (shared columns, `share 1`). Grouping did better than
-  spacing: an empty column beside every sensitive net cost 0.003 mm2 and
-  gave 0.2-0.3 dB less; dropping the empty columns of an earlier order lost
-  1.1-1.6 dB. Earlier compact floorplans (0.150-0.251 mm2) had failed the
-  row, one with the converters beside each other (the far one's Metal4 stubs
-  crossed the near one: 20.6 dB); here the converters sit one above the
-  other at the spine and only their input resistors' stubs (VIN, VG, VSS)
-  cross them.
-- *Area.* 0.108 mm2 against the hand estimate's 0.048 mm2: the instances' own
+  26.1 dB on the first layout, 26.7 / 26.1 / 26.5 dB (tt / ss -40 C / ff
+  125 C) on this one. Earlier compact floorplans (0.150-0.251 mm2) had
+  failed the row, one with the converters beside each other (the far one's
+  Metal4 stubs crossed the near one: 20.6 dB); here the converters sit one
+  above the other at the spine and only their input resistors' stubs (VIN,
+  VG, VSS) cross them.
+- *The signal must stay off the bias nets too.* An order of the spine
+  columns that put the high-impedance nets side by side (27.4 / 26.8 / 27.5
+  dB) settled in 52-63 us against 50: VOUT beside GN coupled 34 fF, and the
+  output's step came back as a 6 % dip 10 us later (the same extraction with
+  that one capacitor taken out settled in 39 us). The order now (`order`):
+  the NMOS bias nets beside VSS, the virtual grounds and VREF, the signal nets
+  one column apart, the ripple nets together, then the units' inner nets on
+  shared columns (`share 1`); settling 39 / 35 / 48 us on the extraction.
+- *Area.* 0.107 mm2 against the hand estimate's 0.048 mm2: the instances' own
   boxes are 0.080 mm2 (the three rppd arrays 0.036, the converters 0.017 of
   which 0.012 is isolated well, the PMOS cascodes' cell 0.008, the MOS stacks
-  0.019), the spine (40 um: 73 column places at 0.55 um, 64 used) 0.009, the
-  link and port rows 0.005 and the gaps between instances (4 um, NBL.c/NW.b1)
-  and unfilled corners 0.014.
+  0.019), the spine (44 um: 74 column places at 0.55 um, 64 used) 0.010, the
+  link and port rows 0.005 and the gaps (4 um between shelves and beside a
+  shelf's near column, 2 um within a column, NBL.c and NW.b1) and unfilled
+  corners 0.013.
 
 ## Benches (`bench.tcl`)
 

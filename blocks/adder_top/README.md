@@ -22,8 +22,8 @@ the block, so no bench current source is left:
   its own folder, right of the spine; the reference's cells (the same arrays
   and resistor its own case draws, `::bias_insts`) stacked in one column left
   of the spine, beside the adder; routed by `emsoma::block`. Bounding box
-  596.0 x 237.0 um = 0.141 mm2 (0.360 with the reference as a block below
-  the adder; as a block beside it, 201.5 x 104 um of it would stay empty).
+  599.8 x 232.9 um = 0.140 mm2 (0.360 with the reference as a block below
+  the adder; as a block beside it, 201.5 x 100 um would stay empty).
 - Kit DRC, full deck: 0 markers. LVS against `adder_top.sch`: match, 372
   devices, pins and sizes. The flat LVS names a net by its label alone, so the
   reference netlist keeps the placed blocks' own net names
@@ -40,11 +40,11 @@ the block, so no bench current source is left:
 
 ## What is not met (why issue 7 stays open)
 
-- **Area.** 0.141 mm2 against the brief's 0.04 mm2, which cannot hold even
+- **Area.** 0.140 mm2 against the brief's 0.04 mm2, which cannot hold even
   the rppd arrays (453 segments at the minimum 0.9 um pitch: about 0.039
-  mm2). It is the adder's layout (0.108 mm2, blocks/adder/README.md says
+  mm2). It is the adder's layout (0.107 mm2, blocks/adder/README.md says
   where it goes) plus the reference's cells (0.011 mm2 of cells in a column
-  110 um wide, 45 um of it empty above them) and the top's spine (15 um).
+  110 um wide, 41 um of it empty above them) and the top's spine (15 um).
 - **PSRR at 10 kHz on the extraction.** The reference's IOUT carries the
   supply's ripple into the adder's IBIAS (13 nA/V at 10 kHz on the schematic,
   21 nA/V on the extraction), and the adder's IBIAS -> VOUT sensitivity is
