@@ -97,3 +97,22 @@ kit ihp-sg13g2 0.3.0). Each line says what we saw and where the flow handles it.
   thin cut of the region can land closer than the filler space (two Metal2
   fillers 0.395 apart on adder_top, M2Fil.b). fill.py drops the smaller array
   of such a pair.
+- *Latch-up rules in the KLayout deck*: the kit's deck implements LU.a (P+
+  active in NWell within 20 um of an n-well tie) but not LU.b (N+ active in
+  PWell within 20 um of a p+ tie; SG13G2_os_layout_rules 0.4, section 7.2).
+  A guarded NMOS array more than about 40 um across in both directions
+  breaks LU.b unseen: the first adder layout's 44 um nbu array did, by one
+  row (found with a KLayout script of our own on Activ, pSD and NWell). The
+  adder's arrays are sized for both rules now.
+- *Magic `cellname list self`* stays on the cell that `load` read last, not
+  the window's cell; `emsoma::bbox_of` compares against it, so two calls in a
+  row for the same cell without a `getcell` between returned the current
+  cell's box the second time (measured: a cascode cell read as 8.3 x 12.7
+  instead of 8.0 x 10.1). emsoma::block reads its instances' boxes with
+  `load`/`box values` directly.
+- *Magic extraction exports a subcell's inner net* to the parent (as
+  INST/NET) as soon as anything in the parent touches it, a parasitic
+  capacitor of the parent's wiring included; otherwise it stays the
+  instance's own node (PATH/NET in ngspice). The converters' C and D moved
+  from the one to the other with the adder's floorplan: the adder bench finds
+  devices by either name (pexdev::canon).
