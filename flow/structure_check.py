@@ -16,7 +16,8 @@ them in the GDS itself (flattened):
           90 % of the box.
 Usage: python structure_check.py CELL.gds TOPCELL CELL.structure BLOCK OUT.tsv
 CELL.structure holds lines 'ring p', 'ring n' and 'dummy ...' written by the
-draw step from the generator's contract. One result row per expectation.
+draw step from the generator's contract. One result row per expectation, and
+one row 'area' (mm2, the top cell's bounding box) for every cell.
 """
 import sys
 import klayout.db as db
@@ -104,6 +105,11 @@ def main(gds, topname, expect, block, out):
     for kind, (n, missing) in dummies.items():
         if n:
             rows.append((f"dummies_missing_{kind}", missing, "count", f"expected={n}"))
+    # the cell's area: its bounding box (every layer, as drawn; the finished
+    # tile's fill margin is not part of it)
+    b = top.dbbox()
+    rows.append(("area", f"{b.width() * b.height() / 1e6:.5f}", "mm2",
+                 f"bounding box {b.width():.2f} x {b.height():.2f} um"))
     with open(out, "w") as f:
         f.write("block\tview\tcheck\tcorner\tmeasured\tunit\tdetail\n")
         for check, val, unit, detail in rows:
