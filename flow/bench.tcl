@@ -100,10 +100,23 @@ proc bench::mc_include {file} { return ".include $file" }
 proc bench::mc_warm {} {
     return "op\nwrnodev nodeset.inc\nshell sed -i s/^.ic/.nodeset/ nodeset.inc\necho \"done 1\" >> results.txt\n"
 }
+# The kit's .spiceinit in a deck folder, with ngspice's OpenMP device
+# evaluation on one thread: by default (num_threads 2) the second thread
+# mostly spins. Measured on adder_top (quiet machine, same deck, identical
+# output files): a schematic DC sweep 5.4 -> 3.3 s CPU (wall 3.1 -> 3.3 s), an
+# extraction operating point 6.6 -> 4.3 s CPU (wall 3.9 -> 4.3 s); with
+# several ngspice at once on few cores the spinning thread only takes CPU
+# from the others.
+proc bench::spiceinit {dir} {
+    file copy -force [file join [kitdir] libs.tech ngspice .spiceinit] $dir/.spiceinit
+    set h [open $dir/.spiceinit a]
+    puts $h "\n* emsoma (flow/bench.tcl): one thread per ngspice\nset num_threads=1"
+    close $h
+}
 proc bench::deckdir {dir deck} {
     file delete -force $dir
     file mkdir $dir
-    file copy -force [file join [kitdir] libs.tech ngspice .spiceinit] $dir/.spiceinit
+    bench::spiceinit $dir
     writefile $dir/nodeset.inc "* operating point of the nominal circuit (bench::mc_warm)\n"
     writefile $dir/deck.spice $deck
 }

@@ -485,7 +485,7 @@ proc fault_netlist {id spec} {
 proc run_limited {name deck secs} {
     set dir [file join $::build benches $::blk $name]
     file delete -force $dir; file mkdir $dir
-    file copy -force [file join [kitdir] libs.tech ngspice .spiceinit] $dir/.spiceinit
+    bench::spiceinit $dir
     writefile $dir/deck.spice $deck
     catch {exec sh -c "cd '$dir' && exec timeout $secs [bench::timer] ngspice -b deck.spice > ngspice.log 2>&1"}
 }
