@@ -496,15 +496,16 @@ proc run_limited {name deck secs} {
 # or "op" (VOUT's operating point with every source at its final value, from a
 # separate deck: a block whose reference can stay at zero current would
 # otherwise "settle" at the wrong value). ::startup_probe: a zero-volt source
-# in the reference's output (top: VMIB) whose current is judged the same way
-# (row startup_ibias, 1 % of its operating point, as the bias block's row).
+# in the reference's output (top: VMIB, in the bench's copy of either view's
+# netlist; "" for none) whose current is judged the same way (row
+# startup_ibias, 1 % of its operating point, as the bias block's row).
 # ::startup_opcache (optional): dict "unit view corner" -> {vop V iop A}, that
 # operating point when another deck has computed it.
 proc startup {corner {unit ""} {netfile ""}} {
     if {$unit eq ""} { set unit $::blk }
     if {$netfile eq ""} { set netfile $::net }
     set pre [expr {$unit eq $::blk ? "" : "${unit}_"}]
-    set probe [expr {$::view eq "schematic" ? $::startup_probe : ""}]
+    set probe $::startup_probe
     set vdd [bench::vdd $corner]
     set wr "v(vout)[expr {$probe ne {} ? " i($probe)" : {}}]"
     set body ".control
