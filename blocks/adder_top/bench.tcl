@@ -1,0 +1,313 @@
+# Benches of the top, adder_top (issue 7): the adder biased by its own
+# reference (blocks/bias: its IOUT drives the adder's IBIAS), no ideal current
+# source anywhere. The measurements are the adder's (blocks/adder/bench_procs.tcl,
+# shared with blocks/adder/bench.tcl) with ::ideal_ibias 0, on
+#   view schematic  xschem's netlist of blocks/adder_top/adder_top.sch
+#   view pex        Magic's extraction of the top's layout (bench::netlist pex
+#                   adder_top: build/units/adder_top/pex/adder_top.spice, also
+#                   published as build/adder_top/pex/adder_top.spice)
+# In the bench's copy of either netlist a zero-volt source VMIB sits between
+# the reference's IOUT and the adder's IBIAS (subcircuit adder_top only: the
+# line "XB VDD VSS IBIAS bias" becomes "XB VDD VSS IBIASB bias" + "VMIB IBIASB
+# IBIAS 0"), so the current the reference gives the adder is read as
+# i(v.xt.vmib) in every view.
+#
+#   linearity   nonlinearity, gain error of each input, virtual ground, output
+#               span, supply current of the whole top (adder + reference)
+#   op          offset; the IBIAS node and the reference's current into it;
+#               the operating point the start-up must reach (VIN1 2.0, VIN2 1.2 V)
+#   step, ac    settling, slew; bandwidth, PSRR at DC and 10 kHz (the VDD ripple
+#               reaches VOUT through the adder and through the reference's IOUT)
+#   startup     VDD 0 -> full in 10 us, nothing else helps the reference start:
+#               VOUT within 0.1 % FS of its operating point (startup) and the
+#               reference's IOUT within 1 % of its operating point (startup_ibias)
+#   montecarlo  gain of each input (kit mismatch of adder and reference, fixed
+#               seeds 1..n): extraction at tt (both forms), more in the full form
+#   faults      tests/cases/schfaults_adder_top.tcl: netlist edits of the top's
+#               schematic, each run on the bench of the check it names
+# Bench conditions as the adder's datasheet: VREF 0.75 V through 1 kohm,
+# VOUT loaded with 0.5 pF.
+# Corners: tt, ss_m40_3v0, ff_125_3v6 in both views.
+# EMSOMA_SHORT=1 (make test): the same rows, a coarser DC step, 6 Monte Carlo
+# runs on the extraction at tt and none on the schematic. `make` (full form)
+# adds Monte Carlo runs (extraction 30 at tt, 12 at ss and ff; schematic 40,
+# 20, 20 with the offset).
+source [file join $env(EMSOMA_TOP) flow bench.tcl]
+
+set blk adder_top
+set short [expr {[info exists env(EMSOMA_SHORT)] && $env(EMSOMA_SHORT) eq "1"}]
+set vref 0.75; set rvref 1k; set cl 0.5p
+set ibias 500n          ;# (the adder bench's ideal source; unused here: ideal_ibias 0)
+set vlo 0.3; set vhi 3.0
+set out [file normalize [lindex $argv 0]]
+source [file join $::top blocks adder bench_procs.tcl]
+# deck folders cleared at the start: no figure or plot of an earlier run (or view) is read
+file delete -force [file join $::build benches $blk]
+file mkdir [file join $::build benches $blk]
+
+set ideal_ibias 0
+set idd_note "max over the sweeps, whole top: adder and reference"
+set mc_mirrors {}
+set startup_target op
+set startup_probe v.xt.vmib
+# Start-up integration: the extraction's junction diodes of the isolated wells
+# and the reference's zero-current state make the power-up stiff, and no one
+# setting runs every corner (measured on both views; ngspice CPU seconds):
+#   A  gear, trtol 2, itl4 100, chgtol 1e-15 (docs/kit-notes.md): runs tt
+#      (schematic 17 s, extraction 41 s) and ss, -40 C (21 s, 48 s); at ff,
+#      125 C it stalls at 1e-18 s steps on the schematic (stopped after the
+#      time limit: 741 s of CPU lost) and stops at 3.9 us on the extraction
+#   B  gear, trtol 2: runs ff, 125 C (12 s, 26 s); stops on an isolbox
+#      diode at ss, -40 C (kit notes)
+#   (gear, trtol 1, itl4 50 ran nowhere that A or B did not: stalled at ff on
+#   the schematic, stopped at 5.7 us at ff on the extraction)
+# So each corner tries the setting measured to run it first, the other after
+# it (each stopped after startup_timeout s of wall time); the row's detail
+# names the one used.
+set su_A ".option method=gear trtol=2 itl4=100 chgtol=1e-15"
+set su_B ".option method=gear trtol=2"
+proc su_options {corner} {
+    return [expr {$corner eq "ff_125_3v6" ? [list $::su_B $::su_A] : [list $::su_A $::su_B]}]
+}
+proc startup_at {corner args} {
+    set ::startup_options [su_options $corner]
+    startup $corner {*}$args
+}
+set startup_timeout 300
+
+# --- the top's netlist in a bench ---------------------------------------------------
+# The pins of subcircuit adder_top, in the order of its .subckt line; the deck
+# places it as XT with the bench's node of each pin (VSS is ground).
+proc subckt_pins {text file} {
+    if {![regexp -nocase -line {^\.subckt\s+adder_top\s+(.*)$} $text -> pins]} { die "adder_top bench: no subcircuit adder_top in $file" }
+    set pins [string toupper [regexp -all -inline {\S+} $pins]]
+    if {[lsort $pins] ne [lsort {VDD VSS VIN1 VIN2 VREF VOUT}]} { die "adder_top bench: pins of adder_top in $file are '$pins', not VDD VSS VIN1 VIN2 VREF VOUT" }
+    return $pins
+}
+proc top_call {pins} {
+    return "XT [join [lmap p $pins {expr {$p eq {VSS} ? 0 : $p}}]] adder_top"
+}
+# The bench's copy of a netlist with VMIB between the reference's output and
+# IBIAS (inside subcircuit adder_top, the one instance of subcircuit bias).
+proc probed {text file name} {
+    set lines {}; set in 0; set hit 0
+    foreach l [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+adder_top\s} $l]} { set in 1 }
+        if {$in && [regexp -nocase {^\.ends} $l]} { set in 0 }
+        if {$in && [regexp -nocase {^(X\S+ \S+ \S+ )(\S+)( bias)\s*$} $l -> a n b]} {
+            set l "$a${n}B$b\nVMIB ${n}B $n 0"; incr hit
+        }
+        lappend lines $l
+    }
+    if {$hit != 1} { die "adder_top bench: the reference (one instance of subcircuit bias) not found in adder_top of $file" }
+    set f [file join $::build benches $::blk $name]
+    writefile $f [join $lines \n]
+    return $f
+}
+# ngspice name of an inner net of the adder (VG1, VG2) in an extraction: a net
+# of adder_top's own named NET or PATH/NET (Magic names the placed adder's nets
+# A/VG1 ...), else NET inside the instance of subcircuit adder. Read through a
+# VCVS probe: an extracted name holds a '/', which an expression would divide by.
+proc pex_node {text name file} {
+    set body {}; set in 0
+    foreach l [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+adder_top\s} $l]} { set in 1; continue }
+        if {$in && [regexp -nocase {^\.ends} $l]} break
+        if {$in && $l ne "" && [string index $l 0] ne "*"} { lappend body $l }
+    }
+    set hits {}
+    foreach l $body {
+        foreach t [lrange [regexp -all -inline {\S+} $l] 1 end] {
+            if {[string first = $t] >= 0} break
+            if {[regexp -nocase "(^|/)$name\$" $t]} { lappend hits $t }
+        }
+    }
+    set hits [lsort -unique $hits]
+    if {[llength $hits] == 1} { return "xt.[string tolower [lindex $hits 0]]" }
+    if {[llength $hits] > 1} { die "adder_top bench: more than one net for $name in adder_top of $file: $hits" }
+    foreach l $body {
+        set t [regexp -all -inline {\S+} $l]
+        if {[string tolower [lindex $t end]] eq "adder" && [string match -nocase x* [lindex $t 0]]} {
+            return "xt.[string tolower [lindex $t 0]].[string tolower $name]"
+        }
+    }
+    die "adder_top bench: no net $name in adder_top of $file (neither a net of the top nor an instance of subcircuit adder)"
+}
+# Set up a view: ::view ::net ::nettext ::dut_call ::vg1 ::vg2 (and k from the netlist).
+proc use_view {view file} {
+    set ::view $view
+    set text [readfile $file]
+    set pins [subckt_pins $text $file]
+    set ::net [probed $text $file adder_top.$view.probed.spice]
+    set ::nettext [readfile $::net]
+    set call [top_call $pins]
+    if {$view eq "schematic"} {
+        set ::dut_call $call
+        set ::vg1 xt.xa.vg1; set ::vg2 xt.xa.vg2
+    } else {
+        set ::dut_call "$call
+EPVG1 PVG1 0 [pex_node $text VG1 $file] 0 1
+EPVG2 PVG2 0 [pex_node $text VG2 $file] 0 1"
+        set ::vg1 pvg1; set ::vg2 pvg2
+    }
+    # k and the full-scale span from the schematic's chains (the extraction
+    # has the same resistors as one merged rppd per segment: not counted)
+    if {$view eq "schematic"} { read_design $::nettext $file }
+}
+
+# --- op: offset, the reference's current, the start-up's target -----------------------
+# At VIN1 = VIN2 = VREF: offset, V(IBIAS), i(VMIB); then (target 1) VIN1 2.0 V,
+# VIN2 1.2 V: the operating point proc startup settles to (cached for it).
+proc opcheck {corner {unit ""} {netfile ""} {target 1}} {
+    if {$unit eq ""} { set unit $::blk }
+    if {$netfile eq ""} { set netfile $::net }
+    set pre [expr {$unit eq $::blk ? "" : "${unit}_"}]
+    set body ".control
+op
+let off = v(vout)-v(vref)
+echo \"offset \$&off\" >> results.txt
+let vib = v(xt.ibias)
+echo \"vibias \$&vib\" >> results.txt
+let ib = i($::startup_probe)
+echo \"ibias \$&ib\" >> results.txt
+"
+    if {$target} {
+        append body "alter V1 dc = 2.0
+alter V2 dc = 1.2
+op
+let vop = v(vout)
+echo \"vop \$&vop\" >> results.txt
+let iop = i($::startup_probe)
+echo \"iop \$&iop\" >> results.txt
+"
+    }
+    append body ".endc"
+    set r [bench::run $::blk ${pre}op_[viewtag]$corner [deck $corner $body netlist $netfile]]
+    if {$target} { dict set ::startup_opcache "$unit $::view $corner" [dict filter $r key vop iop] }
+    bench::row $unit $::view offset $corner [format %.4f [expr {1e3*[dict get $r offset]}]] mV "V(VOUT)-V(VREF) at VIN1 = VIN2 = VREF"
+    bench::row $unit $::view ibias_pin_voltage $corner [format %.4f [dict get $r vibias]] V "V(IBIAS): the reference's IOUT into the adder's IBIAS termination"
+    bench::row $unit $::view ibias_current $corner [format %.3f [expr {1e9*abs([dict get $r ibias])}]] nA "the reference's IOUT into the adder's IBIAS (VMIB), VIN = VREF"
+    return $r
+}
+
+# --- Monte Carlo of the gain (the issue's short fixed-seed run) ---------------------
+# One small-signal run per seed at VIN1 = VIN2 = VREF, nothing else: VIN1 drives
+# ac 1, VIN2 ac 1 at 90 degrees, so at 1 Hz Re(VOUT) is the gain of VIN1 and
+# Im(VOUT) that of VIN2 (as the adder's proc montecarlo, without its separate
+# operating point for the offset and the mirror ratios: on the extraction each
+# operating point costs 6-14 s of CPU, and the ac analysis solves its own).
+# Seeds 1..n (setseed, mc_source before every run), split over two ngspice
+# processes. Rows gain_err_mean/sigma_in1/in2 at corner mc_TAG.
+proc mc_gain {tag corner libs n} {
+    set h [expr {($n + 1)/2}]
+    set decks {}
+    foreach {a b} [list 0 $h $h $n] {
+        set body ".control
+let n = $a
+while n < $b
+  let seed = n + 1
+  setseed \$&seed
+  mc_source
+  ac lin 1 1 1
+  let g1 = real(v(vout))
+  let g2 = imag(v(vout))
+  echo \"\$&n v1 \$&g1\" >> mc.txt
+  echo \"\$&n v2 \$&g2\" >> mc.txt
+  let n = n + 1
+end
+echo \"done 1\" >> results.txt
+.endc"
+        set d [deck $corner $body mc $libs vin1_ac 1]
+        lappend decks [string map [list "V2 VIN2 0 $::vref" "V2 VIN2 0 $::vref ac 1 90"] $d]
+    }
+    set raw ""
+    foreach dir [run_parallel mc_[viewtag]$tag $decks] { append raw [readfile [file join $dir mc.txt]] }
+    foreach l [split [string trim $raw] \n] { lassign $l i key v; set V($i,$key) $v }
+    set g1 {}; set g2 {}
+    for {set i 0} {$i < $n} {incr i} {
+        if {![info exists V($i,v2)]} { die "$::blk Monte Carlo $tag: run $i incomplete" }
+        lappend g1 [expr {100.0*($V($i,v1)/$::k - 1.0)}]
+        lappend g2 [expr {100.0*($V($i,v2)/$::k - 1.0)}]
+    }
+    foreach nm {g1 g2} in {in1 in2} {
+        lassign [mean_sd [set $nm]] m sd
+        bench::row $::blk $::view gain_err_mean_$in mc_$tag [format %.4f $m] % "$n runs, fixed seeds 1..$n"
+        bench::row $::blk $::view gain_err_sigma_$in mc_$tag [format %.4f $sd] % "$n runs, fixed seeds 1..$n (kit mismatch of adder and reference)"
+    }
+    set f [open [file join $::build benches $::blk mc_gain_[viewtag]$tag.dat] w]
+    foreach a $g1 b $g2 { puts $f "$a $b" }
+    close $f
+}
+
+# every figure of one view at one corner
+proc corner_benches {c} {
+    linearity $::blk $c $::net
+    opcheck $c
+    step $c
+    ac $c
+}
+
+# tt and the issue's two extremes, in both views. The schematic's sf_27_3v3 and
+# fs_27_3v3 are left out: about 90 s of ngspice CPU each (linearity, op, step,
+# AC). Measured once (2026-12-16, schematic) every row passed there, close to
+# tt: supply 3.68 / 3.50 uA (tt 3.59), reference 507 / 482 nA (495), offset
+# -0.82 / -1.23 mV (-1.02), settling 38.3 / 39.7 us (38.9), PSRR at 10 kHz
+# 30.5 / 30.5 dB (30.5).
+set corners {tt ss_m40_3v0 ff_125_3v6}
+set su_corners {tt ss_m40_3v0 ff_125_3v6}
+
+# the extraction must exist before anything is measured (make builds it first:
+# the bench's target depends on every extraction)
+set pexfile [bench::netlist pex $blk]
+
+# ================================================================ schematic
+set schfile [dict get [xschem_netlist [file join $::top blocks adder_top adder_top.sch]] sim]
+use_view schematic $schfile
+foreach c $corners { corner_benches $c }
+foreach c $su_corners { startup_at $c }
+if {!$short} {
+    montecarlo tt tt {mos_tt_mismatch res_typ_mismatch} 40
+    montecarlo ss_m40_3v0 ss_m40_3v0 {mos_ss_mismatch res_wcs_mismatch} 20
+    montecarlo ff_125_3v6 ff_125_3v6 {mos_ff_mismatch res_bcs_mismatch} 20
+}
+
+# schematic faults: each netlist edit (of the probed schematic) runs the bench
+# of the check it names at the corners it names (default tt); rows carry the
+# fault id as block, judged under adder_top's limits (flow/run_tests.tcl)
+set ff [file join $::top tests cases schfaults_adder_top.tcl]
+if {[file exists $ff]} {
+    foreach {id spec} [read_schfaults $ff] {
+        set fn [fault_netlist $id $spec]
+        set check [lindex [dict get $spec expect] 0]
+        set fc [expr {[dict exists $spec corners] ? [dict get $spec corners] : {tt}}]
+        foreach c $fc {
+            switch -glob $check {
+                startup* {
+                    # judged against the good top's operating point at the
+                    # corner: a reference that stays off has its own (zero-
+                    # current) solution, which must not count as 'settled'
+                    dict set ::startup_opcache "$id schematic $c" [dict get $::startup_opcache "$blk schematic $c"]
+                    startup_at $c $id $fn
+                }
+                ibias_current - offset { opcheck $c $id $fn 0 }
+                gain_err_in1 { linearity $id $c $fn in1 }
+                gain_err_in2 { linearity $id $c $fn in2 }
+                ve_max { linearity $id $c $fn sum }
+                nonlinearity - supply_current - out_span { linearity $id $c $fn }
+                default { die "adder_top bench: fault $id expects $check, which this bench does not run for faults" }
+            }
+        }
+    }
+}
+
+# ================================================================ extraction
+use_view pex $pexfile
+foreach c $su_corners { corner_benches $c }
+foreach c $su_corners { startup_at $c }
+mc_gain tt tt {mos_tt_mismatch res_typ_mismatch} [expr {$short ? 6 : 30}]
+if {!$short} {
+    mc_gain ss_m40_3v0 ss_m40_3v0 {mos_ss_mismatch res_wcs_mismatch} 12
+    mc_gain ff_125_3v6 ff_125_3v6 {mos_ff_mismatch res_bcs_mismatch} 12
+}
+set ::view schematic
+bench::write $out
