@@ -64,7 +64,8 @@ analysis: $(ANALYSIS_TSV) ## hand analysis of the adder: build/results/analysis.
 	tclsh $(TOP)/analysis/report.tcl
 $(ANALYSIS_TSV): $(TOP)/analysis/adder_hand.tcl $(wildcard $(BLOCKS_DIR)/adder/*.sch) $(FLOW_DIR)/bench.tcl
 	tclsh $(TOP)/analysis/adder_hand.tcl
-$(BUILD)/results/adder.bench.tsv: $(ANALYSIS_TSV) $(wildcard $(CASES_DIR)/schfaults_*.tcl)
+# (its schematic faults, tests/cases/schfaults_adder.tcl, are a dependency from build/units.mk)
+$(BUILD)/results/adder.bench.tsv: $(ANALYSIS_TSV)
 
 layout: $(UNIT_GDS) ## draw every cell (and planted fault) in Magic, write GDS
 
