@@ -1,4 +1,4 @@
-# adder_top: the adder biased by its own reference (issue 7, in progress)
+# adder_top: the adder biased by its own reference (issue 7)
 
 `adder_top.sch` places the adder (`blocks/adder`) and the 500 nA beta-multiplier
 reference (`blocks/bias`); the reference's IOUT drives the adder's IBIAS inside
@@ -6,61 +6,124 @@ the block, so no bench current source is left:
 
     V(VOUT) = V(VREF) + k (V(VIN1) + V(VIN2) - 2 V(VREF)),   k = R0/Rin = 0.375
 
+The specification is `spec.yaml`; `make` writes `datasheet.md` (pins, the
+specification table with min/typ/max over corners and Monte Carlo, plots of
+linearity, step, start-up with the reference's current and the Monte Carlo,
+the layout's picture and area, and the thesis' measured adder beside ours).
+
 ## Pins (subcircuit `adder_top`, in this order)
 
 | pin | function and requirement |
 |---|---|
-| VDD | supply 3.0-3.6 V (adder and reference) |
+| VDD | supply 3.0-3.6 V; the whole block (adder, reference and the reference's 500 nA into the adder) draws at most 4 uA (row supply_current) |
 | VSS | ground, the p-substrate |
 | VIN1, VIN2 | inputs 0.3-3.0 V, Rin = 7.83 Mohm to a virtual ground that follows VREF |
-| VREF | 0.75 V +-0.05 V from a source of at most 1 kohm (blocks/adder/README.md); bring it up after VDD |
+| VREF | 0.75 V +-0.05 V from a source of at most 1 kohm that sinks 0.4-2.1 uA (blocks/adder/README.md); bring it up after VDD |
 | VOUT | output, 0.41-2.44 V, high impedance: at most 0.5 pF, no DC load |
 
-## What is signed off on main
+The bench reads the order from the `.subckt` line of each netlist (schematic
+and extraction), never from this table.
+
+## Layout and sign-off
 
 - Layout (`layout.tcl`): the adder and the reference placed whole as each is
   drawn and signed off in its own folder (`uses adder bias`), routed by
   `emsoma::block`, the reference stacked below the adder. Bounding box
-  567.8 x 634.0 um = 0.360 mm2.
+  568.1 x 634.3 um = 0.360 mm2 (row `area`, written by the structure step
+  from the GDS; brief 0.04 mm2).
 - Kit DRC, full deck: 0 markers. LVS against `adder_top.sch`: match, 372
   devices, pins and sizes. The flat LVS names a net by its label alone, so the
   reference netlist keeps the placed blocks' own net names
-  (`flow/common.tcl`, `sim_to_cdl`); with instance-prefixed names 23 unit
-  nets matched only by guessing.
+  (`flow/common.tcl`, `sim_to_cdl`).
 - Finished tile (`blocks/tile/spec.yaml`): fill (`flow/fill.py`) and the full
   deck with density: 0 markers, every global density inside its window.
 - Planted layout faults (`tests/cases/faults_adder_top.tcl`): a key device
   mis-sized, VIN1-VIN2 shorted, IBIAS opened, a Metal3 spacing cut, the
   converters' isolation removed, XMP's output at half W, the reference's
   start-up switch opened (LVS); a guard ring and dummies removed (structure).
-- Extraction: `build/adder_top/pex/adder_top.spice` (subcircuit `adder_top`,
-  the schematic's pins).
+- Extraction: `build/units/adder_top/pex/adder_top.spice`, published as
+  `build/adder_top/pex/adder_top.spice` (subcircuit `adder_top`, the
+  schematic's pins).
+
+## Benches (`bench.tcl`)
+
+The adder's measurements, from `blocks/adder/bench_procs.tcl` (the procedures
+the adder's own bench uses: deck, linearity, step, ac, start-up, schematic
+faults), with the top in the deck (`XT VDD 0 VIN1 VIN2 VREF VOUT adder_top`,
+pin order from the netlist) and no ideal IBIAS source (`::ideal_ibias 0`).
+In the bench's copy of each netlist a zero-volt source VMIB sits between the
+reference's IOUT and the adder's IBIAS (`XB VDD VSS IBIAS bias` becomes
+`XB VDD VSS IBIASB bias` + `VMIB IBIASB IBIAS 0`): the reference's current
+is `i(v.xt.vmib)` on the schematic and on the extraction alike.
+
+- linearity (both inputs together and each alone, 0.3-3.0 V): nonlinearity,
+  gain error of each input, virtual ground, output span, supply current of the
+  whole top;
+- op: offset, the reference's current into the adder (row ibias_current,
+  425-575 nA), and the operating point the start-up must reach;
+- step (settling, slew), ac (bandwidth, PSRR at DC and 10 kHz: the supply's
+  ripple reaches VOUT through the adder and through the reference's IOUT);
+- start-up: VDD 0 -> full in 10 us, nothing else starts the reference; VOUT
+  within 0.1 % FS of its operating point (row startup, computed by a separate
+  operating point, so a reference stuck at zero current cannot look
+  "settled") and the reference's current within 1 % of its own (row
+  startup_ibias);
+- Monte Carlo of the gain on the extraction at tt (kit mismatch of adder and
+  reference, seeds 1..n; one small-signal run per seed, `mc_gain`);
+- the schematic faults of `tests/cases/schfaults_adder_top.tcl`, at tt.
+
+Views and corners: `schematic` (xschem's netlist of `adder_top.sch`) and
+`pex` (the extraction), each at tt, ss_m40_3v0 and ff_125_3v6. The short
+form (`EMSOMA_SHORT=1`, `make test`) writes the same rows with a coarser DC
+step and 6 Monte Carlo runs; the full form (`make`) runs 30 Monte Carlo runs
+on the extraction at tt and 12 at ss and ff, and the schematic's Monte Carlo
+(40, 20, 20 runs, with the offset) for the datasheet. The schematic's
+sf_27_3v3 and fs_27_3v3 are not run (about 90 s of ngspice CPU each; measured
+once, every row passed there close to tt: bench.tcl says what).
+
+Start-up integration: no one setting runs every corner (measured; bench.tcl
+lists the CPU seconds). Gear with trtol 2, itl4 100, chgtol 1e-15 (the setting
+of docs/kit-notes.md) runs tt and ss, -40 C in both views but stalls at ff,
+125 C on the schematic (1e-18 s steps until the time limit) and stops at
+3.9 us there on the extraction; plain gear with trtol 2 runs ff, 125 C and
+stops on an isolbox diode at ss, -40 C. Each corner tries the setting measured
+to run it first and the other after it (each stopped after 300 s); the row's
+detail names the one used.
+
+## Schematic faults (`tests/cases/schfaults_adder_top.tcl`)
+
+| fault | edit | caught by | measured (tt) |
+|---|---|---|---|
+| adder_top_ratio_unity | the compensation removed: converters on the substrate, isolated wells gone (this design compensates the body effect by isolation, not by the thesis' device ratio; its ratio already is unity) | ve_max | 28.9 mV (limit 5) |
+| adder_top_mirror_half_w | pmirror's output stack at 5u instead of 10u | gain_err_in1 | -49.5 % (limit +-0.5) |
+| adder_top_startup_open | the reference's MS1 drain off PG | startup_ibias | 300 us: IOUT stays at 0.14 nA (limit 100 us) |
+| adder_top_r1_half | the reference's R1 at half length (key device mis-sized) | ibias_current | 749 nA (limit 425-575) |
+
+The start-up fault runs at tt only: at ss, -40 C the faulty top's transient
+stops ("timestep too small" at 95.7 us on a node of the unbiased adder) with
+every integration setting.
 
 ## What is not met (why issue 7 stays open)
 
-- **Area.** 0.360 mm2 against the brief's 0.04 mm2. It is the adder's layout
-  (0.279 mm2, blocks/adder/README.md: the spine's columns, 23 single-cascode
-  wells, the floorplan kept for the adder's PSRR at 10 kHz) plus the
-  reference (0.023 mm2). The hand analysis puts the adder alone at 0.048 mm2
-  (the rppd resistors are 58 % of it), so the brief's figure needs a new
-  adder floorplan, not a tighter top.
-- **PSRR at 10 kHz on the extraction.** The reference's IOUT carries the
-  supply's ripple into the adder's IBIAS (13 nA/V at 10 kHz on the schematic,
-  21 nA/V on the extraction), and the adder's IBIAS -> VOUT sensitivity is
-  about 1.75 mV/nA there. On the top's extraction at tt: 21.2 dB against the
-  adder's 25 dB (schematic 30.5 dB: there the two paths partly cancel).
-  Measured on the extraction, a larger MCB (the reference's B -> VDD
-  feed-forward capacitor) reaches a null: x2 27.8 / 26.1 / 27.4 dB, x3
-  39.3 / 36.7 / 32.8 dB at tt / ss -40 C / ff 125 C. But x2 breaks the
-  reference's own rows: its start-up from a fast supply edge never completes
-  at tt and at -40 C (schematic and extraction), and its schematic PSRR at
-  100 kHz falls to 3 dB (limit 6). The fix needs the reference's supply
-  coupling designed for the top, with its start-up re-checked.
-- **Start-up transients on the extraction** need their own integration
-  settings: at ss, -40 C the top's extraction stopped on the isolbox diode
-  with gear/trtol 2 and with trtol 1, itl4 50; gear, trtol 2, itl4 100,
-  chgtol 1e-15 ran it through (74 s).
+Measured with the short form (2026-12-16; the summary has today's figures):
 
-The benches, specification rows and datasheet of the top (on the schematic
-and on this extraction, sharing `blocks/adder/bench_procs.tcl`) are on branch
-`top-bench`; they join `make test` when the rows above pass.
+- **PSRR at 10 kHz on the extraction**: 21.2 / 20.3 / 21.1 dB at tt / ss /
+  ff against 25 dB; on the schematic at ff, 125 C 24.9 dB (tt 30.5, ss 31.6).
+  The reference's IOUT carries the supply's ripple into the adder's IBIAS,
+  whose sensitivity to VOUT is about 1.75 mV/nA at 10 kHz; the adder alone
+  with an ideal IBIAS has 27.4 dB on the schematic at ff and 25.5-26.1 dB on
+  its extraction. The fix is the reference's supply coupling (being worked on
+  in parallel).
+- **Settling on the extraction at ff, 125 C**: settle_rise 55.5 us against
+  50 (tt 49.9, ss 48.3; schematic at ff 44.9). The rising step rings (10 %
+  overshoot at 40 us) and then leaves a slow tail of about 1 mV that decays
+  from 60 to 100 us. The reference's current into IBIAS stays within 0.03 nA
+  during the step, so the tail is the adder's: the adder alone on its own
+  extraction settles in 49.3 us at ff (0.7 us of margin) with a smaller tail.
+- **Area**: 0.360 mm2 against the brief's 0.04 mm2 (row area; the limit is
+  the brief's until a written reason sets another). It is the adder's layout
+  (0.279 mm2, blocks/adder/README.md: the spine's columns, 23 single-cascode
+  wells, the floorplan kept for the adder's PSRR at 10 kHz) plus the reference
+  (0.023 mm2). The hand analysis puts the adder alone at 0.048 mm2 (the rppd
+  resistors are 58 % of it), so the brief's figure needs a new adder
+  floorplan, not a tighter top.
