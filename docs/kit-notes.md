@@ -97,3 +97,26 @@ kit ihp-sg13g2 0.3.0). Each line says what we saw and where the flow handles it.
   thin cut of the region can land closer than the filler space (two Metal2
   fillers 0.395 apart on adder_top, M2Fil.b). fill.py drops the smaller array
   of such a pair.
+- *ngspice's OpenMP threads*: ngspice 45 here runs device evaluation on two
+  OpenMP threads by default (`num_threads`, libgomp); the second mostly
+  spins. With `set num_threads=1` in the deck folder's .spiceinit a
+  schematic DC sweep of adder_top took 3.3 s of CPU instead of 5.4 s and an
+  extraction operating point 4.3 s instead of 6.6 s, wall time within 10 %,
+  output files identical (flow/bench.tcl bench::spiceinit). With several
+  ngspice at once on a loaded machine the difference grows: adder_top's whole
+  short bench 936 -> 355 s of CPU, 7.6 -> 4.9 min wall.
+- *Start-up transients of adder_top, by corner* (the isolbox note above):
+  gear, trtol 2, itl4 100, chgtol 1e-15 runs tt and ss, -40 C on the
+  schematic and the extraction, but at ff, 125 C it stalls at 1e-18 s steps
+  on the schematic (stopped by the time limit after 741 s of CPU) and stops
+  at 3.9 us on the extraction; plain gear, trtol 2 runs ff, 125 C in both
+  views. gear, trtol 1, itl4 50 stalled at ff on the schematic as well.
+  blocks/adder_top/bench.tcl tries, per corner, the one measured to run it
+  first. With the reference's start-up device opened (a planted fault) the
+  schematic at ss, -40 C stops at 95.7 us with every setting.
+- *ngspice operating point of the adder_top extraction*: always needs gmin
+  stepping (a larger itl1 only costs time: 6.4 s at the default, 9.5 s at
+  500, 12.9 s at 1000, still stepping); a .nodeset of the nominal point makes
+  it slower (6.4 -> 10.7 s with the 173 nodes other than the rppd thermal
+  nodes, 17.6 s with all 634). In a Monte Carlo run the ac analysis solves
+  its own operating point, so a separate `op` doubles the cost of each run.
