@@ -117,6 +117,7 @@ kit ihp-sg13g2 0.3.0). Each line says what we saw and where the flow handles it.
 - *ngspice operating point of the adder_top extraction*: always needs gmin
   stepping (a larger itl1 only costs time: 6.4 s at the default, 9.5 s at
   500, 12.9 s at 1000, still stepping); a .nodeset of the nominal point makes
-  it slower (6.4 -> 10.7 s with the 173 nodes other than the rppd thermal
-  nodes, 17.6 s with all 634). In a Monte Carlo run the ac analysis solves
-  its own operating point, so a separate `op` doubles the cost of each run.
+  it slower (one after the other, load average 17: 8.0 s without, 12.7 s with
+  the 173 nodes other than the rppd thermal nodes, 21.3 s with all 634). In a
+  Monte Carlo run the ac analysis solves its own operating point, so a
+  separate `op` doubles the cost of each run.
