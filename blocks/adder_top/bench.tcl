@@ -52,7 +52,8 @@ set startup_target op
 set startup_probe v.xt.vmib
 # Start-up integration: the extraction's junction diodes of the isolated wells
 # and the reference's zero-current state make the power-up stiff, and no one
-# setting runs every corner (measured on both views; ngspice CPU seconds):
+# setting runs every corner (measured on both views; ngspice CPU seconds with
+# its default two threads, on a loaded machine):
 #   A  gear, trtol 2, itl4 100, chgtol 1e-15 (docs/kit-notes.md): runs tt
 #      (schematic 17 s, extraction 41 s) and ss, -40 C (21 s, 48 s); at ff,
 #      125 C it stalls at 1e-18 s steps on the schematic (stopped after the
