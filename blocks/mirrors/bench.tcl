@@ -75,7 +75,7 @@ proc prep {name deck} {
     set dir [file join $::build benches mirrors $name]
     file delete -force $dir
     file mkdir $dir
-    file copy -force [file join [kitdir] libs.tech ngspice .spiceinit] $dir/.spiceinit
+    bench::spiceinit $dir
     writefile $dir/deck.spice $deck
     lappend ::pending $dir
     return $dir
