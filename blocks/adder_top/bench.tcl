@@ -9,8 +9,9 @@
 # In the bench's copy of either netlist a zero-volt source VMIB sits between
 # the reference's IOUT and the adder's IBIAS (subcircuit adder_top only: the
 # line "XB VDD VSS IBIAS bias" becomes "XB VDD VSS IBIASB bias" + "VMIB IBIASB
-# IBIAS 0"), so the current the reference gives the adder is read as
-# i(v.xt.vmib) in every view.
+# IBIAS 0"; in the extraction, where the reference's cells sit in the top, the
+# same at the IOUT pin of its output array bias_pa), so the current the
+# reference gives the adder is read as i(v.xt.vmib) in every view.
 #
 #   linearity   nonlinearity, gain error of each input, virtual ground, output
 #               span, supply current of the whole top (adder + reference)
@@ -89,18 +90,31 @@ proc top_call {pins} {
     return "XT [join [lmap p $pins {expr {$p eq {VSS} ? 0 : $p}}]] adder_top"
 }
 # The bench's copy of a netlist with VMIB between the reference's output and
-# IBIAS (inside subcircuit adder_top, the one instance of subcircuit bias).
+# IBIAS (inside subcircuit adder_top): at the one instance of subcircuit bias
+# (the schematic), or, in the extraction, where the layout places the
+# reference's cells in the top itself (blocks/adder_top/layout.tcl), at the
+# IOUT pin of the one instance of its output array, subcircuit bias_pa.
 proc probed {text file name} {
     set lines {}; set in 0; set hit 0
+    # the pin position of IOUT on the output array's subcircuit line, if any
+    set pa -1
+    if {[regexp -nocase -line {^\.subckt\s+bias_pa\s+(.*)$} $text -> pins]} {
+        set pa [lsearch -exact [string toupper [regexp -all -inline {\S+} $pins]] IOUT]
+    }
     foreach l [split $text \n] {
         if {[regexp -nocase {^\.subckt\s+adder_top\s} $l]} { set in 1 }
         if {$in && [regexp -nocase {^\.ends} $l]} { set in 0 }
         if {$in && [regexp -nocase {^(X\S+ \S+ \S+ )(\S+)( bias)\s*$} $l -> a n b]} {
             set l "$a${n}B$b\nVMIB ${n}B $n 0"; incr hit
+        } elseif {$in && $pa >= 0 && [regexp -nocase {^X\S+\s.*\sbias_pa\s*$} $l]} {
+            set t [regexp -all -inline {\S+} $l]
+            set n [lindex $t [expr {$pa + 1}]]
+            lset t [expr {$pa + 1}] ${n}B
+            set l "[join $t]\nVMIB ${n}B $n 0"; incr hit
         }
         lappend lines $l
     }
-    if {$hit != 1} { die "adder_top bench: the reference (one instance of subcircuit bias) not found in adder_top of $file" }
+    if {$hit != 1} { die "adder_top bench: the reference's output (one instance of subcircuit bias, or of its output array bias_pa) not found in adder_top of $file" }
     set f [file join $::build benches $::blk $name]
     writefile $f [join $lines \n]
     return $f

@@ -90,14 +90,15 @@ ds::md "## Layout\n"
 set gds [file join $::build units adder_top layout adder_top.gds]
 if {![file exists $gds]} { die "datasheet adder_top: no layout $gds" }
 ds::para "
-blocks/adder_top/layout.tcl places the adder and the reference whole, each as drawn and signed off in its
-own folder, and routes them on emsoma::block's spine (the reference below the adder). Area (row area,
+blocks/adder_top/layout.tcl places the adder whole, as drawn and signed off in its own folder, right of
+emsoma::block's spine, and the reference's cells (as its own case draws them) in one column left of it,
+beside the adder. Area (row area,
 bounding box): [f area - layout] mm2, [detail area - layout] (brief: 0.04 mm2; blocks/adder_top/README.md says
 where it goes). Kit DRC (full deck) 0 markers, KLayout LVS matched with pins and sizes, guard rings and
 dummies checked (layout rows of the table below); the finished tile with fill passes the full deck with
 density (blocks/tile/spec.yaml). The extraction the pex rows run on is build/adder_top/pex/adder_top.spice.
 "
-ds::layout_png layout $gds adder_top "the layout of adder_top: the adder above, the reference below it on the spine's right"
+ds::layout_png layout $gds adder_top "the layout of adder_top: the reference's cells left of the spine, the adder right of it"
 
 # --- the two views side by side
 ds::md "## Extracted layout beside the schematic\n"

@@ -107,25 +107,26 @@ every integration setting.
 
 ## What is not met (why issue 7 stays open)
 
-Measured with the short form (2026-12-16; the summary has today's figures):
+Measured with the short form on the compact floorplan (the summary has
+today's figures; on the first floorplan, 0.360 mm2, they were PSRR 21.2 /
+20.3 / 21.1 dB and settle_rise 55.5 us at ff):
 
-- **PSRR at 10 kHz on the extraction**: 21.2 / 20.3 / 21.1 dB at tt / ss /
+- **PSRR at 10 kHz on the extraction**: 22.3 / 21.4 / 22.1 dB at tt / ss /
   ff against 25 dB; on the schematic at ff, 125 C 24.9 dB (tt 30.5, ss 31.6).
   The reference's IOUT carries the supply's ripple into the adder's IBIAS,
   whose sensitivity to VOUT is about 1.75 mV/nA at 10 kHz; the adder alone
-  with an ideal IBIAS has 27.4 dB on the schematic at ff and 25.5-26.1 dB on
+  with an ideal IBIAS has 27.4 dB on the schematic at ff and 26.1-26.7 dB on
   its extraction. The fix is the reference's supply coupling (being worked on
   in parallel).
-- **Settling on the extraction at ff, 125 C**: settle_rise 55.5 us against
-  50 (tt 49.9, ss 48.3; schematic at ff 44.9). The rising step rings (10 %
-  overshoot at 40 us) and then leaves a slow tail of about 1 mV that decays
-  from 60 to 100 us. The reference's current into IBIAS stays within 0.03 nA
-  during the step, so the tail is the adder's: the adder alone on its own
-  extraction settles in 49.3 us at ff (0.7 us of margin) with a smaller tail.
-- **Area**: 0.360 mm2 against the brief's 0.04 mm2 (row area; the limit is
-  the brief's until a written reason sets another). It is the adder's layout
-  (0.279 mm2, blocks/adder/README.md: the spine's columns, 23 single-cascode
-  wells, the floorplan kept for the adder's PSRR at 10 kHz) plus the reference
-  (0.023 mm2). The hand analysis puts the adder alone at 0.048 mm2 (the rppd
-  resistors are 58 % of it), so the brief's figure needs a new adder
-  floorplan, not a tighter top.
+- **Settling on the extraction at ff, 125 C**: settle_rise 54.7 us against
+  50 (tt 48.7, ss 46.7; schematic at ff 44.9). On the first floorplan the
+  rising step rang (10 % overshoot at 40 us) and left a slow tail of about
+  1 mV decaying from 60 to 100 us, while the reference's current into IBIAS
+  stayed within 0.03 nA during the step: the tail is the adder's. The adder
+  alone on its own extraction settles in 48.5 us at ff (1.5 us of margin).
+- **Area**: 0.140 mm2 against the brief's 0.04 mm2 (row area; the limit is
+  the brief's until a written reason sets another), which cannot hold even
+  the rppd arrays (453 segments at the minimum 0.9 um pitch: about 0.039
+  mm2). It is the adder's layout (0.107 mm2, blocks/adder/README.md says
+  where it goes) plus the reference's cells (0.011 mm2 of cells in a column
+  110 um wide, 41 um of it empty above them) and the top's spine (15 um).
