@@ -78,7 +78,7 @@ VO4 VO O4 0
 IT VDD X [expr {2*$::I}]
 IS VG 0 [expr {2*$::I}]
 IIN 0 VG $ii
-XC VDD 0 X VG VREF O1 O4 vic
+XC 0 X VG VREF O1 O4 vic
 .nodeset v(x)=[expr {$::vref+1.6}] v(vg)=$::vref v(xc.a)=[expr {$::vref+0.8}] v(xc.b)=[expr {$::vref+0.8}]
 .control
 op
@@ -383,11 +383,17 @@ say "Isolated p-wells (nBuLay under an n-well ring), one per pair: four per conv
 say "costs about [fmt $well_overhead 3] um^2 of ring and enclosure ([fmt [expr {8*$well_overhead}] 3] um^2 in all), adds [fmt [expr {$iso_c*1e12}] 3] pF from the well"
 say "to its isolation, and at 125 C leaks [fmt [expr {$iso_leak_w*1e12}] 3] pA well-to-isolation and [fmt [expr {$iso_leak_n*1e9}] 3] nA isolation-to-substrate."
 say "So the isolation of the VG and VREF wells is tied to VREF (no supply capacitance on the virtual ground, no"
-say "substrate leakage drawn from VG); that of the A and B wells to VDD (their leakage then comes from the supply)."
+say "substrate leakage drawn from VG). That of the A and B wells is tied to the well itself (A, B): the well-to-isolation"
+say "junction then carries no voltage, so the supply has no capacitance onto A and B (at VDD, the [fmt [expr {$iso_c*1e12}] 3] pF of each"
+say "well brought 25 of the 33 mV/V of supply ripple at 10 kHz to VOUT, measured by giving each group of devices its own supply),"
+say "and the isolation-to-substrate leakage flows out of A into O1 (M1's source) and out of B into O4 (M4's source): with"
+say "I(M5) = I(M6) = I(M2) and I(M7) = I(M8) = I(M3), O1 = I - i/2 + leak_A and O4 = I + i/2 + leak_B, so it cancels in O4 - O1"
+say "but for the difference of two equal wells' leakages at different voltages. Tied to X instead, the leakage of both wells"
+say "leaves X and lands whole in O4 - O1 (about 20 mV of offset at 125 C, simulated)."
 say ""
 say "Choice: isolated wells. They null v_e at every corner, temperature and supply to the mismatch level, at any"
 say "inversion level, and keep X [fmt [expr {$xR(ss_m40_3v0) - $xiso_ss}] 2] V lower than the compensated ratio, which is what lets the adder run"
-say "from 3.0 V with VREF = $vref V. The price is [fmt [expr {8*$well_overhead}] 3] um^2 and a supply-to-node capacitance that sets the 10 kHz PSRR."
+say "from 3.0 V with VREF = $vref V. The price is [fmt [expr {8*$well_overhead}] 3] um^2 and each well's junction capacitance on its node."
 row iso_leak_sub_125 [format %.4g [expr {$iso_leak_n*1e9}]] nA "isolbox 16u x 80u, 3.3 V, 125 C"
 row iso_cap [format %.4g [expr {$iso_c*1e12}]] pF "isolbox 16u x 80u, well to isolation"
 
@@ -410,8 +416,8 @@ set mirrors {
     XMD  p 10  10 2 400e-9 200 1 1 "PMOS mirror of sum(I-i) (gain)"
     XMN  n 1.5 10 5 80e-9   75 5 5 "NMOS mirror of sum(I-i) (gain)"
     TOP  p 2   10 2 50e-9   40 1 8 "GP -> 2I top source (offset)"
-    PS   p 2   10 2 50e-9   40 1 2 "GP -> PS (offset)"
-    SNK  n 2.5 10 5 50e-9  125 2 8 "GN -> 2I sink (offset)"
+    PS   p 2   10 2 50e-9   40 1 4 "GP -> PS (offset)"
+    SNK  n 2.5 10 5 50e-9  125 4 8 "GN -> 2I sink (offset)"
 }
 set sig {}; set sigu {}; set sigs {}
 say ""
@@ -459,11 +465,11 @@ set gsig_ratio [expr {sqrt(0.25*([dict get $sig XMP]**2 + [dict get $sig XMD]**2
 set nr0 [expr {int(round($kk*$nrin))}]
 set r0 [expr {$nr0*$rseg}]
 # bias currents (unit sigmas u of pbu, n of nbu): T_k = 8 pbu from the reference unit PR,
-# S_k = 8 nbu from GN (2 nbu), fed by PS (2 pbu) from PR. PR's own error is common to T
+# S_k = 8 nbu from GN (4 nbu), fed by PS (4 pbu) from PR. PR's own error is common to T
 # and S and cancels; PS and GN are common to both converters:
-#   sum_k (T_k - S_k) = 2I (a1 + a2 - s1 - s2 - 2p + 2g),  a,s ~ u,n/sqrt(8), p,g ~ u,n/sqrt(2)
+#   sum_k (T_k - S_k) = 2I (a1 + a2 - s1 - s2 - 2p + 2g),  a,s ~ u,n/sqrt(8), p,g ~ u,n/sqrt(4)
 set su_p [expr {[dict get $sigu TOP]/100}]; set su_n [expr {[dict get $sigu SNK]/100}]
-set s_ts [expr {2*$I*sqrt(2*$su_p**2/8 + 2*$su_n**2/8 + 4*$su_p**2/2 + 4*$su_n**2/2)}]
+set s_ts [expr {2*$I*sqrt(2*$su_p**2/8 + 2*$su_n**2/8 + 4*$su_p**2/4 + 4*$su_n**2/4)}]
 set soff_i [expr {sqrt($s_ts**2 + 2*($I*[dict get $sig M78]/100)**2 \
                         + (2*$I)**2*(([dict get $sig XMP]/100)**2 + ([dict get $sig XMD]/100)**2 + ([dict get $sig XMN]/100)**2))}]
 set soff [expr {$soff_i*$r0}]
@@ -475,7 +481,7 @@ say "gm_out/gm_in by only m gm/Id dVt, m = d ln gm/d ln Id (from the operating p
 say "([fmt $gsig_ratio 3] % if the ratio errors were slope errors). The spec's mirror rows hold the current ratio itself, the harder figure."
 say "Output offset: the bias currents are removed by mirrors, so their mismatch lands in R0: sum_k (T_k - S_k) + I (e78_1 + e78_2)"
 say "+ 2I (e_XMP - e_XMD - e_XMN). The reference unit's own error is common to the tops and the sinks and cancels; PS and GN"
-say "are common to both converters: sigma(sum (T - S)) = 2I sqrt(2.25 (u^2 + n^2)) = [fmt [expr {$s_ts*1e9}] 3] nA with the unit sigmas"
+say "are common to both converters: sigma(sum (T - S)) = 2I sqrt(1.25 (u^2 + n^2)) = [fmt [expr {$s_ts*1e9}] 3] nA with the unit sigmas"
 say "u = [fmt [expr {$su_p*100}] 3] % (pbu), n = [fmt [expr {$su_n*100}] 3] % (nbu); in all [fmt [expr {$soff_i*1e9}] 3] nA, times R0 = [fmt [expr {$soff*1e3}] 3] mV at the output. Every signal mirror"
 say "is below 0.5 % at 1 sigma; the Monte Carlo bench checks both figures."
 row gain_sigma_hand [format %.4f $gsig] % "per input, Pelgrom"
@@ -486,7 +492,7 @@ row offset_sigma_hand [format %.4f [expr {$soff*1e3}]] mV "Pelgrom, bias mirrors
 set branches [list \
     "XNR: PMOS reference (GP)" 50e-9 \
     "XNV: cascode bias (VCP)" 50e-9 \
-    "XPS: copy of GP for the sinks (GN)" 100e-9 \
+    "XPS: copy of GP for the sinks (GN; 4 units, the GN pole at 10 kHz)" 200e-9 \
     "XT1, XT2: top sources 2I" [expr {4*$I}] \
     "converter outputs I-i and I+i (both converters)" [expr {4*$I}] \
     "XMP, XMD outputs: sum(I+i), sum(I-i)" [expr {4*$I}] ]
@@ -501,6 +507,12 @@ say "| adder total (IBIAS, 500 nA into the pin, is the bias block's) | [fmt [exp
 say ""
 say "The sinks (2I at each VG, 2I into the NMOS output mirror) return these currents to VSS; VREF sinks 4I + 2(i1 + i2)"
 say "and the R0 current. With the bias block at 1.1 uA (its own budget) the total is [fmt [expr {($itot+1.1e-6)*1e6}] 3] uA against 4 uA."
+say ""
+say "XPS is four units (200 nA) for the supply rejection of the top: the sinks follow the tops through GP -> PS -> GN, and"
+say "GN's pole (the GN diodes' gm over about 10 pF of sink gates) lags the sinks behind the tops, so a ripple in IBIAS (the"
+say "reference's IOUT carries the supply's) leaves a T - S difference in each converter that R0 turns into output. With two"
+say "units (100 nA, the pole near 50 kHz, 12 degrees at 10 kHz) VOUT moved by 1.95 mV per nA of IBIAS at 10 kHz; with four,"
+say "1.26 mV/nA (schematic, tt; 2.5 uV/nA at DC either way)."
 row idd_hand [format %.4f [expr {$itot*1e6}]] uA "sum of the branches"
 say ""
 say "Input resistor: Rin = (3.0 - VREF)/(2 x $xmax x I) = [fmt [expr {$rin_req/1e6}] 4] Mohm, rounded up to $nrin rppd segments of"

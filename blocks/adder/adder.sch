@@ -9,7 +9,7 @@ T {V(VOUT) = V(VREF) + k (V(VIN1) + V(VIN2) - 2 V(VREF)), k = R0/Rin = 57/152 = 
 T {Each V/I converter (vi_converter) gets 2I = 400 nA from eight pbu units (XT) and sinks 2I at its virtual ground VG (eight nbu, XS);} -600 -340 0 0 0.3 0.3 {}
 T {its outputs I - i (O1) and I + i (O4 -> SUMP) are summed over both converters, mirrored (XMP; XMD then XMN) and} -600 -310 0 0 0.3 0.3 {}
 T {subtracted at VOUT: 2(i1 + i2) flows in R0 to VREF, the bias currents cancel. IBIAS (500 nA in) ends in ten nbu;} -600 -280 0 0 0.3 0.3 {}
-T {XNR (50 nA) sets the PMOS reference GP, XPS/XGN copy it to the NMOS sinks (tops and sinks share one reference: PSRR),} -600 -250 0 0 0.3 0.3 {}
+T {XNR (50 nA) sets the PMOS reference GP, XPS/XGN (200 nA: the GN pole well above 10 kHz) copy it to the NMOS sinks (one reference: PSRR),} -600 -250 0 0 0.3 0.3 {}
 T {XNV/XPV make the PMOS cascode bias VCP. VREF is a pin: it sinks 4I + 2(i1+i2) and the R0 current (see README).} -600 -220 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -170 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -150 0 0 {name=p2 lab=VSS}
@@ -40,12 +40,12 @@ C {lab_pin.sym} 80.0 -280.0 0 1 {name=l14 sig_type=std_logic lab=GP}
 C {lab_pin.sym} -80.0 -300.0 0 0 {name=l15 sig_type=std_logic lab=GP}
 C {lab_pin.sym} -80.0 -280.0 0 0 {name=l16 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 80.0 -300.0 0 1 {name=l17 sig_type=std_logic lab=VDD}
-C {pbu.sym} 250 -300 0 0 {name=XPS[1:0]}
+C {pbu.sym} 250 -300 0 0 {name=XPS[3:0]}
 C {lab_pin.sym} 330.0 -280.0 0 1 {name=l18 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 170.0 -300.0 0 0 {name=l19 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 170.0 -280.0 0 0 {name=l20 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 330.0 -300.0 0 1 {name=l21 sig_type=std_logic lab=VDD}
-C {nbu.sym} 500 -300 0 0 {name=XGN[1:0]}
+C {nbu.sym} 500 -300 0 0 {name=XGN[3:0]}
 C {lab_pin.sym} 580.0 -300.0 0 1 {name=l22 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 420.0 -300.0 0 0 {name=l23 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 580.0 -280.0 0 1 {name=l24 sig_type=std_logic lab=VSS}
@@ -59,7 +59,6 @@ C {lab_pin.sym} 1080.0 200.0 0 1 {name=l29 sig_type=std_logic lab=VG1}
 C {lab_pin.sym} 920.0 200.0 0 0 {name=l30 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1080.0 220.0 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {vi_converter.sym} 1000 0 0 0 {name=XC1}
-C {lab_pin.sym} 1080.0 0.0 0 1 {name=l32 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1080.0 60.0 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920.0 0.0 0 0 {name=l34 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 920.0 20.0 0 0 {name=l35 sig_type=std_logic lab=VG1}
@@ -79,7 +78,6 @@ C {lab_pin.sym} 1780.0 200.0 0 1 {name=l45 sig_type=std_logic lab=VG2}
 C {lab_pin.sym} 1620.0 200.0 0 0 {name=l46 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1780.0 220.0 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {vi_converter.sym} 1700 0 0 0 {name=XC2}
-C {lab_pin.sym} 1780.0 0.0 0 1 {name=l48 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780.0 60.0 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620.0 0.0 0 0 {name=l50 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1620.0 20.0 0 0 {name=l51 sig_type=std_logic lab=VG2}

@@ -51,7 +51,11 @@ set idd_note "max over the sweeps, IBIAS excluded"
 set mc_mirrors {p1 xmp.xco xmp.xci p XMP  p2 xmd.xco xmd.xci p XMD  n xmn.xco xmn.xci n XMN
                 m78 xc1.xm8.xm1 xc1.xm7.xm1 n "M8/M7 (XC1)"  m56 xc1.xm5.xm1 xc1.xm6.xm1 n "M5/M6 (XC1)"}
 set startup_target final; set startup_probe ""
-set startup_options [list ".option method=gear trtol=1"]
+# gear at its default trtol first: with the A and B wells' isolation on the
+# wells and four GN units, gear with trtol 1 stopped at 38 us ('timestep too
+# small' on a sink's cascode node, tt, schematic) where default gear ran through
+set startup_options [list ".option method=gear" ".option method=gear trtol=1"]
+set startup_timeout 600
 read_design $nettext $net
 bench::row $blk schematic rin_netlist tt [format %.5g [expr {$nrin*$rseg}]] ohm "$nrin segments [format %.4g $rseg] ohm"
 bench::row $blk schematic r0_netlist tt [format %.5g [expr {$nr0*$rseg}]] ohm "$nr0 segments"

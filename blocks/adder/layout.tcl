@@ -7,12 +7,14 @@
 #
 #   CV    the V/I converter (vi_converter.sch), one cell placed twice: four
 #         isolated p-wells (iso 1), each a pair of ncv stacks (5u/70u) one
-#         above the other: WA (M1, M2) bulk A, WB (M3, M4) bulk B, both
-#         isolated at VDD; WVG (M5, M6) bulk VG and WVR (M7, M8) bulk VREF,
+#         above the other: WA (M1, M2) bulk A, WB (M3, M4) bulk B, each
+#         with its isolation (n-well ring, nBuLay) on its own bulk (at VDD,
+#         the junction carried the supply's ripple into A and B: 25 of 33
+#         mV/V at 10 kHz); WVG (M5, M6) bulk VG and WVR (M7, M8) bulk VREF,
 #         isolated at VREF. The wells carry no dummies: a well's p-well to
-#         n-well junction (0.61 fF/um2) sits on the high-impedance nodes A, B
-#         (to VDD: PSRR at 10 kHz) and VG (to VREF: the converter loop's
-#         settling), so its area is a design figure. With the pair in one row
+#         n-well junction (0.61 fF/um2) sits on the high-impedance node VG
+#         (to VREF: the converter loop's settling) and its substrate junction
+#         on A and B, so its area is a design figure. With the pair in one row
 #         and rail dummies the hole was 1830 um2 (1.36 pF: settling 67 us at
 #         ff, PSRR 10 kHz 23.9 dB, measured on the schematic with the drawn
 #         sizes); two rows without dummies give 1262 um2. The stacks are one
@@ -40,9 +42,9 @@
 
 # ---- the unit lists (schematic instance -> flattened name, drain net) -------
 set adder_nbs {IB0 IBIAS IB1 IBIAS IB2 IBIAS IB3 IBIAS IB4 IBIAS IB5 IBIAS IB6 IBIAS IB7 IBIAS IB8 IBIAS IB9 IBIAS NR GP NV VCP}
-set adder_nbu {GN0 GN GN1 GN S10 VG1 S11 VG1 S12 VG1 S13 VG1 S14 VG1 S15 VG1 S16 VG1 S17 VG1
+set adder_nbu {GN0 GN GN1 GN GN2 GN GN3 GN S10 VG1 S11 VG1 S12 VG1 S13 VG1 S14 VG1 S15 VG1 S16 VG1 S17 VG1
                S20 VG2 S21 VG2 S22 VG2 S23 VG2 S24 VG2 S25 VG2 S26 VG2 S27 VG2}
-set adder_pbu {PR GP PS0 GN PS1 GN T10 X1 T11 X1 T12 X1 T13 X1 T14 X1 T15 X1 T16 X1 T17 X1
+set adder_pbu {PR GP PS0 GN PS1 GN PS2 GN PS3 GN T10 X1 T11 X1 T12 X1 T13 X1 T14 X1 T15 X1 T16 X1 T17 X1
                T20 X2 T21 X2 T22 X2 T23 X2 T24 X2 T25 X2 T26 X2 T27 X2}
 
 # Rows of one-finger stack units sharing their source in pairs: 'order' lists
@@ -75,8 +77,8 @@ case adder {
     # WB, VG beside B, VREF beside A), never a high-impedance drain: O4 beside
     # X coupled 16.5 fF, C beside B 20 fF (measured)
     set wells {
-        WA  A    VDD  {{{dev M1 d O1 g X s A}} {{dev M2 d X g X s C}}}    {A X C O1}
-        WB  B    VDD  {{{dev M4 d O4 g X s B}} {{dev M3 d X g X s D}}}    {B X D O4}
+        WA  A    A    {{{dev M1 d O1 g X s A}} {{dev M2 d X g X s C}}}    {A X C O1}
+        WB  B    B    {{{dev M4 d O4 g X s B}} {{dev M3 d X g X s D}}}    {B X D O4}
         WVG VG   VREF {{{dev M5 d A g B s VG}} {{dev M6 d C g B s VG flip 1}}}   {VG A B C}
         WVR VREF VREF {{{dev M7 d D g A s VREF}} {{dev M8 d B g A s VREF flip 1}}} {VREF D A B}
     }
@@ -98,13 +100,13 @@ case adder {
         }
         dict set cv $wn [list [emsoma::mosarray adder adder_cv_[string tolower $wn] $p] $map]
     }
-    set cvports [expr {$cv_iso ? {VDD X VG VREF O1 O4} : {VSS X VG VREF O1 O4}}]
+    set cvports [expr {$cv_iso ? {X VG VREF O1 O4} : {VSS X VG VREF O1 O4}}]
     set cvi {}
     foreach {wn side} {WA R WB R WVG R WVR R} {
         lassign [dict get $cv $wn] c map
         lappend cvi [list $wn $c $side $map]
     }
-    set cvo {X - VG - A - B - C - D - O1 - O4 - VREF VDD VSS}
+    set cvo {X - VG - A - B - C - D - O1 - O4 - VREF VSS}
     set cvc [emsoma::block adder_cv [list ports $cvports pitch 0.55 order [list L $cvo R $cvo] insts $cvi]]
 
     # ---- NMOS stacks -------------------------------------------------------------
@@ -113,7 +115,7 @@ case adder {
         rows [adder_pairs {IB0 IB1 IB2 NR IB3 IB4 IB5 IB6 NV IB7 IB8 IB9} 6 nbs_u] \
         rail VSS bulk VSS ports [concat [lmap {u d} $::adder_nbs {set u ${u}_m}] IBIAS VSS]]]]
     proc nbu_u {u} { return [list dev $u d ${u}_m g GN s VSS] }
-    set rows [adder_pairs {S10 S20 S11 S21 GN0 S12 S22 S13 S23 S14 S24 S15 S25 GN1 S16 S26 S17 S27} 3 nbu_u]
+    set rows [adder_pairs {S10 S20 S11 S21 GN0 S12 S22 GN1 S13 S23 S14 S24 GN2 S15 S25 GN3 S16 S26 S17 S27} 4 nbu_u]
     lappend rows [list [dict create dev MN_I d MN_mi g ND s VSS w 7.5 flip 1] [dict create dev MN_O d MN_mo g ND s VSS w 7.5]]
     set nbu [emsoma::mosarray adder adder_nbu [dict merge $opts [dict create type n w 2.5 l 50.0 rows $rows \
         rail VSS bulk VSS ports [concat [lmap {u d} $::adder_nbu {set u ${u}_m}] MN_mi MN_mo GN ND VSS]]]]
@@ -145,7 +147,7 @@ case adder {
     # ---- PMOS stacks ---------------------------------------------------------------
     proc pbu_u {u} { return [list dev $u d ${u}_m g GP s VDD] }
     set pb [emsoma::mosarray adder adder_pb [dict merge $opts [dict create type p w 2.0 l 20.0 \
-        rows [adder_pairs {T10 T20 T11 T21 T12 T22 PR T13 T23 T14 T24 PS0 T15 T25 T16 T26 PS1 T17 T27} 5 pbu_u] \
+        rows [adder_pairs {T10 T20 T11 T21 PS0 T12 T22 T13 T23 PS1 PR PS2 T14 T24 T15 T25 T16 T26 PS3 T17 T27} 7 pbu_u] \
         rail VDD bulk VDD ports [concat [lmap {u d} $::adder_pbu {set u ${u}_m}] GP VDD]]]]
     set pm [emsoma::mosarray adder adder_pm [dict merge $opts [dict create type p w 10.0 l 20.0 \
         rows [list [list {dev MP_I d MP_mi g SUMP s VDD flip 1} {dev MP_O d MP_mo g SUMP s VDD} \
@@ -196,7 +198,7 @@ case adder {
     set map_pb {}; foreach n [dict get $pb ports] { dict set map_pb $n $n }
     set cvmap1 [dict create X X1 VG VG1 VREF VREF O1 O1 O4 SUMP]
     set cvmap2 [dict create X X2 VG VG2 VREF VREF O1 O1 O4 SUMP]
-    foreach m {cvmap1 cvmap2} { dict set $m [expr {$cv_iso ? "VDD" : "VSS"}] [expr {$cv_iso ? "VDD" : "VSS"}] }
+    if {!$cv_iso} { foreach m {cvmap1 cvmap2} { dict set $m VSS VSS } }
     set ordl {VIN1 VSS VIN2 - VG1 - - VG2 - X1 - - X2 - VOUT - SUMP - O1 - ND -}
     set ordr {X1 - - X2 - VG1 - - VG2 - VOUT - VREF VSS IBIAS}
     foreach {u d} [concat $::adder_nbs $::adder_nbu] { lappend ordr ${u}_m }

@@ -8,9 +8,8 @@ T {vi_converter: the V/I converter of the thesis (sec. 1.2, Fig. 1.10): 2I flows
 T {(2i = input current through Rin), 2I + 2i out at VREF; outputs O1 = I - i (drain of M1), O4 = I + i (drain of M4).} -600 -370 0 0 0.3 0.3 {}
 T {Body effect removed by isolated p-wells (nBuLay), each pair in its own well tied to its source:} -600 -340 0 0 0.3 0.3 {}
 T {(M1,M2) at A, (M3,M4) at B, (M5,M6) at VG, (M7,M8) at VREF; the isolbox diodes model the wells, sized as drawn (blocks/adder/layout.tcl: the nBuLay box of each well; LVS compares area and perimeter).} -600 -310 0 0 0.3 0.3 {}
-T {Isolation n-well/nBuLay of the A and B wells at VDD; of the VG and VREF wells at VREF (no supply capacitance onto the} -600 -280 0 0 0.3 0.3 {}
-T {virtual ground, no substrate leakage out of VG; the nBuLay-substrate leakage, 1.2 nA at 125 C, flows from VREF).} -600 -250 0 0 0.3 0.3 {}
-C {iopin.sym} -600 -200 0 0 {name=p1 lab=VDD}
+T {Isolation n-well/nBuLay of the A and B wells on the well itself (A, B: no supply capacitance on A and B, PSRR at 10 kHz; their} -600 -280 0 0 0.3 0.3 {}
+T {nBuLay-substrate leakage flows from A into O1 and from B into O4 and cancels in O4 - O1); of the VG and VREF wells at VREF.} -600 -250 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -180 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -600 -160 0 0 {name=p3 lab=X}
 C {iopin.sym} -600 -140 0 0 {name=p4 lab=VG}
@@ -59,11 +58,11 @@ C {lab_pin.sym} 1030 -60 0 1 {name=l31 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1030 -80 0 1 {name=l32 sig_type=std_logic lab=VREF}
 C {sg13g2_pr/isolbox.sym} 200 200 0 0 {name=DW1 model=isolbox l=80.475u w=18.85u spiceprefix=X}
 C {lab_pin.sym} 200 140 0 0 {name=l33 sig_type=std_logic lab=A}
-C {lab_pin.sym} 200 200 0 0 {name=l34 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 200 200 0 0 {name=l34 sig_type=std_logic lab=A}
 C {lab_pin.sym} 200 260 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/isolbox.sym} 450 200 0 0 {name=DW2 model=isolbox l=80.475u w=18.85u spiceprefix=X}
 C {lab_pin.sym} 450 140 0 0 {name=l36 sig_type=std_logic lab=B}
-C {lab_pin.sym} 450 200 0 0 {name=l37 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 450 200 0 0 {name=l37 sig_type=std_logic lab=B}
 C {lab_pin.sym} 450 260 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/isolbox.sym} 700 200 0 0 {name=DW3 model=isolbox l=80.475u w=18.85u spiceprefix=X}
 C {lab_pin.sym} 700 140 0 0 {name=l39 sig_type=std_logic lab=VG}

@@ -17,15 +17,12 @@ L 7 -80 20 -60 20 {}
 T {VG} -55 14 0 0 0.15 0.15 {}
 L 7 -80 40 -60 40 {}
 T {VREF} -55 34 0 0 0.15 0.15 {}
-L 7 60 0 80 0 {}
-T {VDD} 55 -6 0 1 0.15 0.15 {}
 L 7 60 20 80 20 {}
 T {O1} 55 14 0 1 0.15 0.15 {}
 L 7 60 40 80 40 {}
 T {O4} 55 34 0 1 0.15 0.15 {}
 L 7 60 60 80 60 {}
 T {VSS} 55 54 0 1 0.15 0.15 {}
-B 5 77.5 -2.5 82.5 2.5 {name=VDD dir=inout}
 B 5 77.5 57.5 82.5 62.5 {name=VSS dir=inout}
 B 5 -82.5 -2.5 -77.5 2.5 {name=X dir=inout}
 B 5 -82.5 17.5 -77.5 22.5 {name=VG dir=inout}

@@ -16,7 +16,7 @@ the pair's source. The hand analysis behind every size is `analysis/REPORT.md`
 
 | pin | direction | function and requirement |
 |---|---|---|
-| VDD | supply | 3.0-3.6 V. The adder draws 2.6 uA (IBIAS excluded), independent of the inputs |
+| VDD | supply | 3.0-3.6 V. The adder draws 2.7 uA (IBIAS excluded), independent of the inputs |
 | VSS | ground | 0 V, the p-substrate |
 | VIN1 | input | 0.3-3.0 V. Rin = 7.83 Mohm (rppd) to the virtual ground VG1, which sits within 0.5 mV of VREF: the source delivers (VIN1 - VREF)/Rin, -58 to +287 nA |
 | VIN2 | input | as VIN1 |
@@ -41,8 +41,12 @@ Resistors are chains of equal straight rppd segments, 0.5u x 100u (51.5 kohm eac
 RIN1, RIN2 152 segments, R0 57. The isolated wells are drawn in the schematic as
 the kit's `isolbox` with the drawn size of each well's nBuLay (80.475u x 18.85u;
 KLayout LVS compares area and perimeter): the wells of the (M1, M2) and (M3, M4)
-pairs have their isolation at VDD, those of (M5, M6) at VG and (M7, M8) at VREF
-have it at VREF.
+pairs have their isolation on the well itself (A, B), those of (M5, M6) at VG and
+(M7, M8) at VREF have it at VREF. With the A and B isolation at VDD (as first
+drawn) the wells' junction capacitance carried 25 of the 33 mV/V of 10 kHz supply
+ripple at VOUT; on the well, the junction has no voltage, and the isolation's
+leakage to the substrate leaves A into O1 and B into O4, where it cancels in
+O4 - O1 (analysis/REPORT.md, section 2).
 
 ## Layout (`layout.tcl`)
 
@@ -71,7 +75,7 @@ ff_125_3v6 (view pex in `spec.yaml`; the datasheet shows both views).
 What the extraction showed, and what the layout does about it (measured):
 
 - *Well size is a design figure.* A well's p-well to nBuLay junction (0.61
-  fF/um2) sits on A, B (to VDD: PSRR at 10 kHz) and VG (to VREF: the
+  fF/um2) sits on A, B (when their isolation was at VDD: PSRR at 10 kHz) and VG (to VREF: the
   converter loop's settling). Drawn with the pair in one row and rail dummies
   the wells were 1830 um2 of p-well (2.1 x the estimate): the schematic with
   those sizes settled in 67 us at ff and had 23.9 dB PSRR at 10 kHz. Two rows,
@@ -109,8 +113,7 @@ xschemrc); the flow netlists them from here too.
 ## Power-up and sequencing
 
 VDD and IBIAS first, then VREF and the inputs: with an input up and VDD still
-low, the converter's A and B wells (isolation at VDD) would be forward-biased
-into VDD through Rin. From the supply ramp the output is valid after about
+low, the inputs would drive the converters through Rin while their bias is off. From the supply ramp the output is valid after about
 110 us at tt (bench row `startup`): the bias nodes charge at 50-100 nA over the
 gates of the mismatch-sized units. Doubling the reference branches (XNR, XPS,
 XGN) gives 91 us for 150 nA more.
