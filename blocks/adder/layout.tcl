@@ -7,28 +7,30 @@
 #
 #   CV    the V/I converter (vi_converter.sch), one cell placed twice: four
 #         isolated p-wells (iso 1), each a pair of ncv stacks (5u/70u) one
-#         above the other: WA (M1, M2) bulk A, WB (M3, M4) bulk B, both
-#         isolated at VDD; WVG (M5, M6) bulk VG and WVR (M7, M8) bulk VREF,
+#         above the other: WA (M1, M2) bulk A, WB (M3, M4) bulk B, each
+#         with its isolation (n-well ring, nBuLay) on its own bulk (at VDD,
+#         the junction carried the supply's ripple into A and B: 25 of 33
+#         mV/V at 10 kHz); WVG (M5, M6) bulk VG and WVR (M7, M8) bulk VREF,
 #         isolated at VREF. The wells carry no dummies: a well's p-well to
-#         n-well junction (0.61 fF/um2) sits on the high-impedance nodes A, B
-#         (to VDD: PSRR at 10 kHz) and VG (to VREF: the converter loop's
-#         settling), so its area is a design figure. With the pair in one row
+#         n-well junction (0.61 fF/um2) sits on the high-impedance node VG
+#         (to VREF: the converter loop's settling) and its substrate junction
+#         on A and B, so its area is a design figure. With the pair in one row
 #         and rail dummies the hole was 1830 um2 (1.36 pF: settling 67 us at
 #         ff, PSRR 10 kHz 23.9 dB, measured on the schematic with the drawn
 #         sizes); two rows without dummies give 1262 um2. The stacks are one
 #         finger of seven 10 um gates: the row ends touch one gate of seventy.
 #   NBS   nbs units' bottom stacks (1u/20u): IB0-9 (the IBIAS termination), NR, NV
-#   NBUA, NBUB  nbu units' bottom stacks (2.5u/50u), two arrays: GN0, S10-13,
-#         S20-23 and GN1, S14-17, S24-27 with the XMN mirror stacks MN_I, MN_O
+#   NBUA, NBUB  nbu units' bottom stacks (2.5u/50u), two arrays: GN0, GN2, S10-13,
+#         S20-23 and GN1, GN3, S14-17, S24-27 with the XMN mirror stacks MN_I, MN_O
 #         (7.5u/50u). One array of them was 56 um tall in rows of two: its
 #         middle rows lay 27 um from the ring's ties (LU.b, 20 um, is not in
 #         the kit's KLayout deck; the earlier 44 um array broke it by a row too)
 #   NC    the nbs and nbu cascodes (2u/2u, 5u/2u), one finger each, in two rows
 #   NMC   XMN's cascodes (100u/2u each, five units of two 10u fingers)
-#   PB    pbu units' stacks (2u/20u): PR, PS0-1, T10-17, T20-27
+#   PB    pbu units' stacks (2u/20u): PR, PS0-3, T10-17, T20-27
 #   PM    pmirror stacks (10u/20u) of XMP and XMD
 #   PC    each PMOS cascode in its own n-well (bulk = its source, as drawn in
-#         pbu.sch and pmirror.sch): one cell for the 19 pbu cascodes (10u/1u),
+#         pbu.sch and pmirror.sch): one cell for the 21 pbu cascodes (10u/1u),
 #         one for the 4 pmirror cascodes (40u/1u), placed per unit in the
 #         sub-block PCW
 #   PV    MPV (1u/10u), the cascode bias diode
@@ -43,9 +45,9 @@
 
 # ---- the unit lists (schematic instance -> flattened name, drain net) -------
 set adder_nbs {IB0 IBIAS IB1 IBIAS IB2 IBIAS IB3 IBIAS IB4 IBIAS IB5 IBIAS IB6 IBIAS IB7 IBIAS IB8 IBIAS IB9 IBIAS NR GP NV VCP}
-set adder_nbu {GN0 GN GN1 GN S10 VG1 S11 VG1 S12 VG1 S13 VG1 S14 VG1 S15 VG1 S16 VG1 S17 VG1
+set adder_nbu {GN0 GN GN1 GN GN2 GN GN3 GN S10 VG1 S11 VG1 S12 VG1 S13 VG1 S14 VG1 S15 VG1 S16 VG1 S17 VG1
                S20 VG2 S21 VG2 S22 VG2 S23 VG2 S24 VG2 S25 VG2 S26 VG2 S27 VG2}
-set adder_pbu {PR GP PS0 GN PS1 GN T10 X1 T11 X1 T12 X1 T13 X1 T14 X1 T15 X1 T16 X1 T17 X1
+set adder_pbu {PR GP PS0 GN PS1 GN PS2 GN PS3 GN T10 X1 T11 X1 T12 X1 T13 X1 T14 X1 T15 X1 T16 X1 T17 X1
                T20 X2 T21 X2 T22 X2 T23 X2 T24 X2 T25 X2 T26 X2 T27 X2}
 
 # Rows of one-finger stack units sharing their source in pairs: 'order' lists
@@ -80,8 +82,8 @@ case adder {
     # WB, VG beside B, VREF beside A), never a high-impedance drain: O4 beside
     # X coupled 16.5 fF, C beside B 20 fF (measured)
     set wells {
-        WA  A    VDD  {{{dev M1 d O1 g X s A}} {{dev M2 d X g X s C}}}    {A X C O1}
-        WB  B    VDD  {{{dev M4 d O4 g X s B}} {{dev M3 d X g X s D}}}    {B X D O4}
+        WA  A    A    {{{dev M1 d O1 g X s A}} {{dev M2 d X g X s C}}}    {A X C O1}
+        WB  B    B    {{{dev M4 d O4 g X s B}} {{dev M3 d X g X s D}}}    {B X D O4}
         WVG VG   VREF {{{dev M5 d A g B s VG}} {{dev M6 d C g B s VG flip 1}}}   {VG A B C}
         WVR VREF VREF {{{dev M7 d D g A s VREF}} {{dev M8 d B g A s VREF flip 1}}} {VREF D A B}
     }
@@ -103,13 +105,13 @@ case adder {
         }
         dict set cv $wn [list [emsoma::mosarray adder adder_cv_[string tolower $wn] $p] $map]
     }
-    set cvports [expr {$cv_iso ? {VDD X VG VREF O1 O4} : {VSS X VG VREF O1 O4}}]
+    set cvports [expr {$cv_iso ? {X VG VREF O1 O4} : {VSS X VG VREF O1 O4}}]
     set cvi {}
     foreach {wn side} {WA R WB R WVG R WVR R} {
         lassign [dict get $cv $wn] c map
         lappend cvi [list $wn $c $side $map]
     }
-    set cvo {X - VG - A - B - C - D - O1 - O4 - VREF VDD VSS}
+    set cvo {X - VG - A - B - C - D - O1 - O4 - VREF VSS}
     set cvc [emsoma::block adder_cv [list ports $cvports pitch 0.55 compact 1 order [list L $cvo R $cvo] insts $cvi]]
 
     # ---- NMOS stacks -------------------------------------------------------------
@@ -119,9 +121,9 @@ case adder {
         rail VSS bulk VSS ports [concat [lmap {u d} $::adder_nbs {set u ${u}_m}] IBIAS VSS]]]]
     proc nbu_u {u} { return [list dev $u d ${u}_m g GN s VSS] }
     # two arrays (LU.b: every N+ within 20 um of a p+ tie, so an array with
-    # its ring is at most about 40 um tall), each with one GN reference unit
+    # its ring is at most about 40 um tall), each with two GN reference units
     # in its middle row and four sinks of each converter; XMN's pair with the second
-    set nbu_halves {A {S10 S20 S11 S21 GN0 S12 S22 S13 S23} B {S14 S24 S15 S25 GN1 S16 S26 S17 S27}}
+    set nbu_halves {A {S10 S20 S11 S21 GN0 GN2 S12 S22 S13 S23} B {S14 S24 S15 S25 GN1 GN3 S16 S26 S17 S27}}
     foreach {h order} $nbu_halves {
         set rows [adder_pairs $order $per_nbu nbu_u]
         set ports [lmap u $order {set u ${u}_m}]
@@ -160,7 +162,7 @@ case adder {
     # ---- PMOS stacks ---------------------------------------------------------------
     proc pbu_u {u} { return [list dev $u d ${u}_m g GP s VDD] }
     set pb [emsoma::mosarray adder adder_pb [dict merge $opts [dict create type p w 2.0 l 20.0 \
-        rows [adder_pairs {T10 T20 T11 T21 T12 T22 PR T13 T23 T14 T24 PS0 T15 T25 T16 T26 PS1 T17 T27} $per_pb pbu_u] \
+        rows [adder_pairs {T10 T20 T11 T21 T12 T22 PS0 T13 T23 PS1 PR PS2 T14 T24 PS3 T15 T25 T16 T26 T17 T27} $per_pb pbu_u] \
         rail VDD bulk VDD ports [concat [lmap {u d} $::adder_pbu {set u ${u}_m}] GP VDD]]]]
     set pm [emsoma::mosarray adder adder_pm [dict merge $opts [dict create type p w 10.0 l 20.0 \
         rows [list [list {dev MP_I d MP_mi g SUMP s VDD flip 1} {dev MP_O d MP_mo g SUMP s VDD}] \
@@ -212,7 +214,7 @@ case adder {
     set map_pb {}; foreach n [dict get $pb ports] { dict set map_pb $n $n }
     set cvmap1 [dict create X X1 VG VG1 VREF VREF O1 O1 O4 SUMP]
     set cvmap2 [dict create X X2 VG VG2 VREF VREF O1 O1 O4 SUMP]
-    foreach m {cvmap1 cvmap2} { dict set $m [expr {$cv_iso ? "VDD" : "VSS"}] [expr {$cv_iso ? "VDD" : "VSS"}] }
+    if {!$cv_iso} { foreach m {cvmap1 cvmap2} { dict set $m VSS VSS } }
     # The floorplan (0.107 mm2; 0.279 before). PSRR at 10 kHz is the
     # tightest row on the extraction: the supply's ripple rides on the PMOS
     # bias nets (GP, VCP, the cascodes' sources T*_m, PR_m, PS*_m, and SUMP,
