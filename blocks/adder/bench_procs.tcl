@@ -370,12 +370,34 @@ echo \"p10k \$&p10k\" >> results.txt
 }
 
 # --- Monte Carlo ---------------------------------------------------------------------
-# One run: setseed, mc_source, then three operating points (offset, gain of VIN1,
-# gain of VIN2) and the mismatch of every signal mirror (device current ratios).
-proc montecarlo {tag corner libs n} {
+# Sampling error. A 1-sigma estimate s from n runs of a normal quantity has a
+# relative standard error of about 1/sqrt(2(n-1)) ((n-1) s^2/sigma^2 is
+# chi-square with n-1 degrees of freedom): 15 % at 24 runs, 21 % at 12, 32 %
+# at 6. The seeds are fixed (repeatable), but any change of the netlist
+# redraws the numbers every device gets, so a row whose true value lies
+# within two or three standard errors of its limit passes or fails by the
+# draw. Each row below carries its standard error in the detail; the run
+# counts are chosen in the bench from the margins (blocks/adder/bench.tcl).
+proc mc_se {n} { return [expr {$n > 1 ? 100.0/sqrt(2.0*($n - 1)) : 100.0}] }
+
+# One run: setseed, mc_source, an operating point (offset, and the current
+# ratio of every signal mirror in place, ::mc_mirrors), then one small-signal
+# run for the gains of both inputs. what = gain: the small-signal run alone
+# (it solves its own operating point, so that halves the run; no offset and
+# in-place ratio rows). Returns {sigma of VIN1's gain, % ; offset sigma, mV
+# (empty with what = gain)}. The top's bench calls it with the first four
+# arguments and ::mc_mirrors empty: unchanged for it.
+proc montecarlo {tag corner libs n {what all}} {
     set mm ""
     foreach {m a b t name} $::mc_mirrors {
         append mm "let r_$m = [ids $a $t]/[ids $b $t]\necho \"\$&n $m \$&r_$m\" >> mc.txt\n"
+    }
+    set opl ""
+    if {$what ne "gain"} {
+        set opl "  op
+  let vo = v(vout)-v(vref)
+  echo \"\$&n off \$&vo\" >> mc.txt
+$mm"
     }
     # gains of both inputs from one small-signal run at VIN1 = VIN2 = VREF:
     # VIN1 drives ac 1, VIN2 ac 1 at 90 degrees, so at 1 Hz Re(VOUT) is the
@@ -401,10 +423,7 @@ while n < $b
   let seed = n + 1
   setseed \$&seed
   mc_source
-  op
-  let vo = v(vout)-v(vref)
-  echo \"\$&n off \$&vo\" >> mc.txt
-$mm
+$opl
   ac lin 1 1 1
   let g1 = real(v(vout))
   let g2 = imag(v(vout))
@@ -420,36 +439,201 @@ echo \"done 1\" >> results.txt
     set raw ""
     foreach dir [run_parallel mc_[viewtag]$tag $decks] { append raw [readfile [file join $dir mc.txt]] }
     foreach l [split [string trim $raw] \n] { lassign $l i key v; set V($i,$key) $v }
-    set g1 {}; set g2 {}; set off {}; set mtags {}; foreach {m a b t name} $::mc_mirrors { lappend mtags $m; set M($m) {} }
+    set g1 {}; set g2 {}; set off {}; set mtags {}
+    if {$what ne "gain"} { foreach {m a b t name} $::mc_mirrors { lappend mtags $m; set M($m) {} } }
     for {set i 0} {$i < $n} {incr i} {
         if {![info exists V($i,v2)]} { die "$::blk MC $tag: run $i incomplete" }
         lappend g1 [expr {100.0*($V($i,v1)/$::k - 1.0)}]
         lappend g2 [expr {100.0*($V($i,v2)/$::k - 1.0)}]
-        lappend off [expr {1e3*$V($i,off)}]
+        if {$what ne "gain"} { lappend off [expr {1e3*$V($i,off)}] }
         foreach m $mtags { lappend M($m) [expr {100.0*($V($i,$m)-1.0)}] }
     }
     set c mc_$tag
+    set se [format %.1f [mc_se $n]]
     foreach nm {g1 g2} in {in1 in2} {
         lassign [mean_sd [set $nm]] m s
         bench::row $::blk $::view gain_err_mean_$in $c [format %.4f $m] % "$n runs"
-        bench::row $::blk $::view gain_err_sigma_$in $c [format %.4f $s] % "$n runs, fixed seeds 1..$n"
+        bench::row $::blk $::view gain_err_sigma_$in $c [format %.4f $s] % "$n runs, fixed seeds 1..$n: standard error $se % of the figure"
     }
-    lassign [mean_sd $off] m s
-    bench::row $::blk $::view offset_mean $c [format %.4f $m] mV "$n runs"
-    bench::row $::blk $::view offset_sigma $c [format %.4f $s] mV "$n runs"
+    if {$what ne "gain"} {
+        lassign [mean_sd $off] m s
+        bench::row $::blk $::view offset_mean $c [format %.4f $m] mV "$n runs"
+        bench::row $::blk $::view offset_sigma $c [format %.4f $s] mV "$n runs: standard error $se % of the figure"
+    }
+    # the mirrors' ratios in place: information (few runs); the judged rows
+    # mirror_sigma_* come from each mirror alone (proc mirror_alone_mc)
     set smax 0.0
-    foreach {m a b t name} $::mc_mirrors {
+    foreach m $mtags {
+        set name [lindex [lsearch -inline -exact -index 0 [lmap {a b c d e} $::mc_mirrors {list $a $e}] $m] 1]
         lassign [mean_sd $M($m)] mu s
-        bench::row $::blk $::view mirror_sigma_$m $c [format %.4f $s] % "$name current ratio, mean [format %.4f $mu] %"
+        bench::row $::blk $::view mirror_sigma_inplace_$m $c [format %.4f $s] % \
+            "$name current ratio in place, whole-adder Monte Carlo, $n runs (standard error $se %), mean [format %.4f $mu] %; information: the judged figure is mirror_sigma_$m, the mirror alone"
         if {$s > $smax} { set smax $s; set wmax $name }
     }
-    if {[llength $mtags]} { bench::row $::blk $::view mirror_sigma_max $c [format %.4f $smax] % "$wmax, $n runs" }
+    if {[llength $mtags]} { bench::row $::blk $::view mirror_sigma_inplace_max $c [format %.4f $smax] % "$wmax, in place, $n runs (standard error $se %); information" }
     if {$tag eq "tt"} {
         set f [open [file join $::build benches $::blk mc_gain_[viewtag]tt.dat] w]
-        foreach a $g1 b $g2 o $off { puts $f "$a $b $o" }
+        if {$what eq "gain"} { foreach a $g1 b $g2 { puts $f "$a $b" } } else { foreach a $g1 b $g2 o $off { puts $f "$a $b $o" } }
         close $f
     }
-    return [list [lindex [mean_sd $g1] 1] [lindex [mean_sd $off] 1]]
+    set so [expr {$what eq "gain" ? "" : [lindex [mean_sd $off] 1]}]
+    return [list [lindex [mean_sd $g1] 1] $so]
+}
+
+# --- Monte Carlo of each signal mirror alone, at its in-place bias --------------------
+# Why alone: a 1-sigma estimate from n runs has a relative standard error of
+# about 1/sqrt(2(n-1)) (15 % at 24 runs, 21 % at 12), and the whole adder costs
+# about 2 s of ngspice CPU per run on the schematic, so its few runs cannot
+# decide a row whose true value sits within 15-20 % of the limit: XMN read
+# 0.417 % (main) and 0.513 % (branch wells) with the same seeds 1..24, only
+# because adding devices changed the random numbers each device draws; 400
+# runs of XMN alone gave 0.43 %. A mirror alone costs milliseconds per run, so
+# hundreds of runs bring the standard error to a few % of the figure.
+#
+# ::mirror_alone (set by the bench): tag -> {kind name ...} for each signal mirror:
+#   pmirror NAME in NODE out NODE vc NODE iin PATH   (pins IN OUT VC VDD)
+#   nmirror NAME in NODE out NODE iin PATH           (pins IN OUT VSS)
+#   ncv NAME num {D G S} den {D G S}                 (two stacks, bulk = source)
+# NODE: ngspice node of the adder in the bench's deck (xa.sump); PATH: the
+# input device (ids, as proc mirrors) whose current is the mirror's input.
+#
+# The bias: one operating point of the netlist under test at VIN1 = VIN2 = VREF
+# (the bench's sources, the corner's libraries, nominal devices) gives every
+# node voltage and the mirrors' input currents. Then the cells themselves
+# (pmirror, nmirror, ncv from the same netlist) run alone:
+# - XMP, XMD, XMN: the input current forced into IN (in place the converters'
+#   outputs, high impedance, force it), VC at V(VCP), the output held at its
+#   in-place voltage by a bench source; ratio = I(out)/I(in);
+# - M8/M7 and M5/M6 (neither stack is a diode: the converter's loop sets the
+#   gate): gate, drains and source held at their in-place voltages, bulk =
+#   source (their isolated wells); ratio of the two stacks' currents. Holding
+#   the gate instead of the input current changes the ratio's mismatch only
+#   in second order (to first order each device moves by gm/Id dVt + dbeta/beta
+#   either way, and the ratio by their difference).
+# Seeds 1..n, setseed and mc_source before every run (kit mismatch section of
+# the corner). Rows: mirror_sigma_TAG and mirror_sigma_max at corner mc_TAG
+# (unit: the good block or a schematic fault's id), with n, the mean, the
+# standard error and the nominal in-place ratio in the detail.
+proc mirror_alone_bias {unit corner netfile} {
+    set nodes {}
+    set iins {}
+    dict for {tag spec} $::mirror_alone {
+        set kind [lindex $spec 0]
+        if {$kind eq "ncv"} {
+            foreach q [concat [dict get [lrange $spec 2 end] num] [dict get [lrange $spec 2 end] den]] { lappend nodes $q }
+        } else {
+            set o [lrange $spec 2 end]
+            lappend nodes [dict get $o in] [dict get $o out]
+            if {[dict exists $o vc]} { lappend nodes [dict get $o vc] }
+            lappend iins $tag [dict get $o iin] [expr {$kind eq "pmirror" ? "p" : "n"}]
+        }
+    }
+    set body ".control\nop\n"
+    foreach q [lsort -unique $nodes] {
+        set v q_[string map {. _} $q]
+        append body "let $v = v($q)\necho \"v_$q \$&$v\" >> results.txt\n"
+    }
+    foreach {tag path t} $iins {
+        append body "let i_$tag = abs([ids $path $t])\necho \"i_$tag \$&i_$tag\" >> results.txt\n"
+    }
+    # the in-place ratios of the nominal circuit (for the detail)
+    foreach {m a b t name} $::mc_mirrors {
+        append body "let r_$m = [ids $a $t]/[ids $b $t]\necho \"r_$m \$&r_$m\" >> results.txt\n"
+    }
+    append body ".endc"
+    set pre [expr {$unit eq $::blk ? "" : "${unit}_"}]
+    return [bench::run $::blk ${pre}mirror_bias_$corner [deck $corner $body netlist $netfile]]
+}
+proc mirror_alone_mc {unit corner mos n netfile} {
+    set b [mirror_alone_bias $unit $corner $netfile]
+    set text [readfile $netfile]
+    set subs ""
+    foreach s {pmirror nmirror ncv} {
+        if {![regexp -nocase "(\\.subckt $s .*?\\.ends)" $text -> t]} { die "$::blk mirror Monte Carlo: no subckt $s in $netfile" }
+        append subs $t \n
+    }
+    set T [dict get $bench::corners $corner temp]
+    set vdd [bench::vdd $corner]
+    set ckt "VDD VDD 0 $vdd\n"
+    set meas ""
+    dict for {tag spec} $::mirror_alone {
+        set kind [lindex $spec 0]; set o [lrange $spec 2 end]
+        switch $kind {
+            pmirror - nmirror {
+                set iin [dict get $b i_$tag]
+                set vout [dict get $b v_[dict get $o out]]
+                if {$kind eq "pmirror"} {
+                    # the input current leaves IN (into the converters' drains); VC at V(VCP)
+                    append ckt "I$tag IN$tag 0 $iin\nVO$tag OUT$tag 0 $vout\nVC$tag VC$tag 0 [dict get $b v_[dict get $o vc]]\n"
+                    append ckt "X$tag IN$tag OUT$tag VC$tag VDD pmirror\n"
+                    append meas "  let r = i(vo$tag)/$iin\n"
+                } else {
+                    # the input current flows into IN (from XMD's output)
+                    append ckt "I$tag 0 IN$tag $iin\nVO$tag OUT$tag 0 $vout\nX$tag IN$tag OUT$tag 0 nmirror\n"
+                    append meas "  let r = -i(vo$tag)/$iin\n"
+                }
+                append ckt ".nodeset v(IN$tag)=[dict get $b v_[dict get $o in]]\n"
+            }
+            ncv {
+                foreach side {num den} {
+                    lassign [dict get $o $side] d g s
+                    append ckt "VD$tag$side D$tag$side 0 [dict get $b v_$d]\nVG$tag$side G$tag$side 0 [dict get $b v_$g]\nVS$tag$side S$tag$side 0 [dict get $b v_$s]\n"
+                    append ckt "X$tag$side D$tag$side G$tag$side S$tag$side S$tag$side ncv\n"
+                }
+                append meas "  let r = i(vd${tag}num)/i(vd${tag}den)\n"
+            }
+            default { die "$::blk mirror Monte Carlo: unknown kind $kind ($tag)" }
+        }
+        append meas "  echo \"\$&n $tag \$&r\" >> mc.txt\n"
+    }
+    # 'destroy all' and 'remcirc' after each run: without them every mc_source
+    # keeps its circuit and plots (3 MB a run here) and the runs slow down as
+    # the process grows (measured on this deck: 100 runs 9.3 s, 400 runs 56 s
+    # of CPU; with them 7.2 s and 28.8 s, the same numbers to the last digit)
+    set deck "* $::blk: the signal mirrors alone at their in-place bias, $corner, $mos
+.lib cornerMOShv.lib $mos
+.temp $T
+.option rshunt=1e12
+$subs
+$ckt
+.control
+let n = 0
+while n < $n
+  let seed = n + 1
+  setseed \$&seed
+  mc_source
+  op
+$meas  destroy all
+  remcirc
+  let n = n + 1
+end
+echo \"done 1\" >> results.txt
+.endc
+.end
+"
+    set pre [expr {$unit eq $::blk ? "" : "${unit}_"}]
+    set name ${pre}mirror_mc_$corner
+    bench::run $::blk $name $deck
+    foreach l [split [string trim [readfile [file join $::build benches $::blk $name mc.txt]]] \n] {
+        lassign $l i key v; set V($i,$key) $v
+    }
+    # relative standard error of a 1-sigma estimate from n samples
+    set se [expr {100.0/sqrt(2.0*($n - 1))}]
+    set smax 0.0; set wmax ""
+    dict for {tag spec} $::mirror_alone {
+        set e {}
+        for {set i 0} {$i < $n} {incr i} {
+            if {![info exists V($i,$tag)]} { die "$::blk mirror Monte Carlo $corner: run $i of $tag incomplete" }
+            lappend e [expr {100.0*($V($i,$tag) - 1.0)}]
+        }
+        lassign [mean_sd $e] mu s
+        set name [lindex $spec 1]
+        bench::row $unit $::view mirror_sigma_$tag mc_$corner [format %.4f $s] % \
+            "$name alone at its in-place bias, $n runs (seeds 1..$n): standard error [format %.1f $se] % of the figure; mean [format %.4f $mu] % (in place, nominal: [format %.4f [expr {100.0*([dict get $b r_$tag] - 1.0)}]] %)"
+        if {$s > $smax} { set smax $s; set wmax $name }
+    }
+    bench::row $unit $::view mirror_sigma_max mc_$corner [format %.4f $smax] % "$wmax, each mirror alone, $n runs (standard error [format %.1f $se] %)"
+    return $smax
 }
 
 # --- schematic faults: netlist edits from tests/cases/schfaults_adder.tcl ----------
