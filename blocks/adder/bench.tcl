@@ -8,8 +8,10 @@
 #               output resistance of XMP and XMN in place (VOUT forced at 0.6 and 2.2 V)
 #   step        VIN1 0.5 -> 2.5 -> 0.5 V: settling to 0.1 % of the step, slew
 #   ac          small-signal bandwidth VIN1 -> VOUT; PSRR at DC and 10 kHz
-#   montecarlo  gain of each input, output offset and the mismatch of every
-#               signal mirror (kit mismatch sections, fixed seeds); process (stat) too
+#   montecarlo  gain of each input, output offset (kit mismatch sections, fixed
+#               seeds; process (stat) too), and the mismatch of every signal mirror:
+#               judged on each mirror alone at its in-place bias (hundreds of runs),
+#               the in-place ratios of the whole-adder runs reported beside
 #   faults      tests/cases/schfaults_adder.tcl: netlist edits that must fail a check
 #   hand        the hand analysis (build/results/analysis.tsv) against simulation
 #
@@ -81,21 +83,84 @@ foreach c $extra_corners {
 foreach c {tt ss_m40_3v0 ff_125_3v6} { startup $c }
 supply_sensitivity
 
+# --- Monte Carlo: run counts from the sampling error --------------------------------
+# A 1-sigma estimate from n runs has a relative standard error of about
+# 1/sqrt(2(n-1)) (bench_procs.tcl, mc_se): 15 % at 24 runs, 21 % at 12, 32 %
+# at 6. The seeds are fixed, but any change of the netlist redraws the numbers
+# every device gets, so a row whose true value lies within a few standard
+# errors of its limit passes or fails by the draw (XMN in place read 0.417 %
+# on main and 0.513 % on branch wells, seeds 1..24 both). P below: the
+# probability that a run crosses the limit if the true sigma is the best
+# estimate ((n-1) s^2/sigma^2 is chi-square with n-1 degrees of freedom).
+# Best estimates measured 2026-12-16 on the schematic: each mirror alone,
+# 3000 runs at tt, 1500 at ss and ff; the whole adder, 200 runs at tt and
+# 100 at ss and ff; the extraction's gain, 40 runs at ss.
+#
+# - Mirror rows (0.5 % at mc_tt; 0.6 % for the largest at ss and ff), each
+#   mirror alone at its in-place bias (bench_procs.tcl, mirror_alone_mc;
+#   75-130 ms of ngspice CPU a run for all five):
+#     tt: XMP 0.358, XMD 0.360, XMN 0.431, M8/M7 0.430, M5/M6 0.430 %
+#     ss: 0.406, 0.406, 0.465, 0.476, 0.460 %;  ff: 0.296, 0.296, 0.368, 0.369, 0.356 %
+#   In place in the whole adder (24 runs at tt, 12 at ss): P = 12 % for each
+#   of XMN, M8/M7, M5/M6 at tt and 10 % for the largest at ss. Alone: 500
+#   runs at tt (standard error 3.2 %, a 16 % margin is 4.8 of them: P 3e-7
+#   per row), 200 at ss (26 % margin, P 3e-7), 100 at ff (63 %, P 1e-16).
+# - Gain sigma of each input (0.5 %), whole adder, VIN1 and VIN2 pooled (the
+#   same quantity; correlated 0.7 through the common output mirrors): tt
+#   0.256, ss 0.271, ff 0.218 %. Schematic: 24 runs at tt (P 2e-9); at ss and
+#   ff 12 runs gave P 1e-4 and 2e-8, now 16 (P 8e-6, 1e-10). Extraction: the
+#   same devices, so the same sigma (40 runs at ss: 0.296 and 0.284 %, within
+#   their 11 % standard error of the schematic's 0.271): 6 runs gave P 2e-3
+#   (tt), 5e-3 (ss; 1e-2 with the extraction's own 0.29 %), 8e-5 (ff) per
+#   row. Now 12 at tt (P 2e-5), 16 at ss (8e-6; 9e-5 at 0.29 %), 8 at ff
+#   (5e-6), each run the small-signal run alone (what = gain: it solves its
+#   own operating point, so the separate one only doubled the run; 4 s of CPU
+#   a run at ss): about the CPU of the 6 runs before.
+# - Output offset sigma (30 mV): tt 15.2 mV (P 7e-10 at 24 runs), ss 17.7 mV
+#   (P 9e-4 at 12 runs, 2e-4 at 16).
+# - Not made robust here: hand_gain_sigma_err and hand_offset_sigma_err (the
+#   tt runs against the hand's Pelgrom figures, limit +-30 %). The best
+#   estimates are +20 % (VIN1; +15 % pooled) and +3 %, so at 24 runs P = 26 %
+#   and 5 %; more runs alone do not fix the first (its true value is 8 % from
+#   the limit: about 800 runs), the hand estimate must come closer first
+#   (blocks/adder/README.md).
 set nmc [expr {$short ? 24 : 80}]
-set nmc_c [expr {$short ? 12 : 30}]
+set nmc_c [expr {$short ? 16 : 30}]
 lassign [montecarlo tt tt {mos_tt_mismatch res_typ_mismatch} $nmc] gsig_tt offsig_tt
 montecarlo ss_m40_3v0 ss_m40_3v0 {mos_ss_mismatch res_wcs_mismatch} $nmc_c
 montecarlo ff_125_3v6 ff_125_3v6 {mos_ff_mismatch res_bcs_mismatch} $nmc_c
-montecarlo process tt {mos_tt_stat res_typ_stat} $nmc_c
+# (process statistics: the gain sigma is 0.006 %, no margin question)
+montecarlo process tt {mos_tt_stat res_typ_stat} [expr {$short ? 12 : 30}]
 
-# schematic faults: each edit runs the linearity bench at tt; the fault's rows
-# carry its id as block, so the checker judges them under the adder's limits
+# the signal mirrors alone at their in-place bias (rows mirror_sigma_*): the
+# same run counts in the short and the full form (they are cheap, and the CI
+# form must be robust by itself)
+set mirror_alone {
+    p1  {pmirror XMP in xa.sump out vout vc xa.vcp iin xmp.xci}
+    p2  {pmirror XMD in xa.o1 out xa.nd vc xa.vcp iin xmd.xci}
+    n   {nmirror XMN in xa.nd out vout iin xmn.xci}
+    m78 {ncv "M8/M7 (XC1)" num {xa.xc1.b xa.xc1.a vref} den {xa.xc1.d xa.xc1.a vref}}
+    m56 {ncv "M5/M6 (XC1)" num {xa.xc1.a xa.xc1.b xa.vg1} den {xa.xc1.c xa.xc1.b xa.vg1}}
+}
+set mirror_runs {tt 500 ss_m40_3v0 200 ff_125_3v6 100}
+foreach c {tt ss_m40_3v0 ff_125_3v6} mos {mos_tt_mismatch mos_ss_mismatch mos_ff_mismatch} {
+    mirror_alone_mc $blk $c $mos [dict get $mirror_runs $c] $net
+}
+
+# schematic faults: each edit runs the linearity bench at tt and ss (a mismatch
+# fault, expecting a mirror_sigma row: the mirrors alone at tt); the fault's
+# rows carry its id as block, so the checker judges them under the adder's limits
 set ff [file join $::top tests cases schfaults_adder.tcl]
 set faultnl {}
 if {[file exists $ff]} {
     foreach {id spec} [read_schfaults $ff] {
         set fn [fault_netlist $id $spec]
-        foreach c {tt ss_m40_3v0} { linearity $id $c $fn }
+        if {[string match mirror_sigma_* [lindex [dict get $spec expect] 0]]} {
+            # a mismatch fault: the mirrors alone at the fault's own in-place bias
+            mirror_alone_mc $id tt mos_tt_mismatch 100 $fn
+        } else {
+            foreach c {tt ss_m40_3v0} { linearity $id $c $fn }
+        }
     }
 }
 
@@ -143,11 +208,11 @@ foreach c {tt ss_m40_3v0 ff_125_3v6} {
     step $c
     ac $c
 }
-# (the extraction is about ten times the schematic's nodes: fewer runs)
-set nmc_p [expr {$short ? 6 : 40}]
-montecarlo tt tt {mos_tt_mismatch res_typ_mismatch} $nmc_p
-montecarlo ss_m40_3v0 ss_m40_3v0 {mos_ss_mismatch res_wcs_mismatch} $nmc_p
-montecarlo ff_125_3v6 ff_125_3v6 {mos_ff_mismatch res_bcs_mismatch} $nmc_p
+# (the extraction is about ten times the schematic's nodes: fewer runs, the
+# gains alone; run counts from the margins: see above)
+montecarlo tt tt {mos_tt_mismatch res_typ_mismatch} [expr {$short ? 12 : 40}] gain
+montecarlo ss_m40_3v0 ss_m40_3v0 {mos_ss_mismatch res_wcs_mismatch} [expr {$short ? 16 : 40}] gain
+montecarlo ff_125_3v6 ff_125_3v6 {mos_ff_mismatch res_bcs_mismatch} [expr {$short ? 8 : 40}] gain
 foreach u [lrange [bench::units_for $blk {ve_max nonlinearity gain_err_in1 gain_err_in2}] 1 end] {
     set fnet [bench::netlist pex $u]
     foreach c [expr {$short ? {tt} : {tt ss_m40_3v0}}] { linearity $u $c $fnet }
