@@ -419,7 +419,7 @@ set mirrors {
     PS   p 2   10 2 50e-9   40 1 4 "GP -> PS (offset)"
     SNK  n 2.5 10 5 50e-9  125 4 8 "GN -> 2I sink (offset)"
 }
-set sig {}; set sigu {}; set sigs {}
+set sig {}; set sigu {}; set sigs {}; set mir_gmid {}
 say ""
 say "## 3. Mirror sizing for mismatch (eqs. 98-101, Pelgrom)"
 say ""
@@ -443,6 +443,7 @@ foreach {nm t w l ns iu a mi mo role} $mirrors {
     }
     set ::cells $saved
     set gmid [dict get $q gmid]
+    dict set mir_gmid $nm $gmid
     # m = d ln gm / d ln Id: 1 in weak inversion, 1/2 in strong; a threshold error dVt moves the
     # current ratio by gm/Id dVt but the small-signal gain (gm_out/gm_in) by only m gm/Id dVt
     set mm [expr {log([dict get $q2 gm]/[dict get $q gm])/log(1.2)}]
@@ -566,10 +567,272 @@ say ""
 say "Bandwidth: rppd carries [fmt [expr {$cseg*1e15}] 3] fF per segment (model: 90 aF/um^2, 25 aF/um edge), so Rin is an RC line of"
 say "[fmt [expr {$cin*1e12}] 3] pF and R0 one of [fmt [expr {$c0*1e12}] 3] pF. Input line (short-circuit transfer theta/sinh theta) times the"
 say "output line (theta coth theta) with C_L = [fmt [expr {$cl*1e12}] 2] pF: f(-3 dB) = [fmt [expr {$bw_rc/1e3}] 3] kHz ([fmt [expr {$bw_rc0/1e3}] 3] kHz unloaded)."
-say "(An ac run of one segment gives 9.6 fF, so the capacitance is right.) The converter is left out: its cross-coupled loop"
-say "(A and B nodes, 2 x 2/3 x 350 um^2 x 4.6 fF/um^2 = 2.1 pF each on gm = 1.5 uS, about 110 kHz) is underdamped and peaks"
-say "near 70 kHz, which pushes the simulated -3 dB point above this RC-only figure and rings in the step response."
-row bw_hand [format %.4g [expr {$bw_rc/1e3}]] kHz "rppd RC lines and C_L, converter left out"
+say "(An ac run of one segment gives 9.6 fF, so the capacitance is right.)"
+row bw_rc_hand [format %.4g [expr {$bw_rc/1e3}]] kHz "rppd RC lines and C_L alone (converter left out)"
+
+# --- the converter's cross-coupled loop in the bandwidth ----------------------------
+# Small-signal node equations of one converter (vi_converter.sch: M1 O1-X-A, M2 X-X-C,
+# M3 X-X-D, M4 O4-X-B, M5 A-B-VG, M6 C-B-VG, M7 D-A-VREF, M8 B-A-VREF; drain-gate-source,
+# bulk = source but M2 in A's well and M3 in B's), 2I into X from the cascoded top
+# (no conductance), the input line into VG, O1, O4 and VREF at ac ground. gm, gmb, gds
+# from the stacks of section 1 at I (isolated: bulk at the source). Capacitances by hand:
+# Cgs = 2/3 W L Cox per stack in saturation (Cox of the kit's model: a 10u x 10u NMOS in
+# strong inversion), between gate and source (floating where the source is not ground);
+# the isolated wells' junctions at their operating point (the kit's isolbox): A and B
+# (isolation on the well) carry the isolation-to-substrate junction, VG the well-to-
+# isolation junction of M5/M6's well (isolation at VREF, 0 V across it).
+set opA [dict get $op_iso xc.a]; set opB [dict get $op_iso xc.b]; set opX [dict get $op_iso x]; set opG [dict get $op_iso vg]
+set vgs5 [expr {[dict get $nodes M5 iso vg] - $opG}]
+set d "* gate capacitance
+[libs tt]$::cells
+VG1 G1 0 3.3 ac 1
+XM1 0 G1 0 0 sg13_hv_nmos w=10u l=10u ng=1 m=1
+VG3 G3 0 0 ac 1
+VS3 S3 0 3.3
+XM3 S3 G3 S3 S3 sg13_hv_pmos w=10u l=10u ng=1 m=1
+VG2 G2 0 $vgs5 ac 1
+VD2 D2 0 [expr {$opA - $opG}]
+XS D2 G2 0 0 ncv
+.control
+ac lin 1 1k 1k
+let c1 = imag(-i(vg1))/(2*pi*1e3)
+let c2 = imag(-i(vg2))/(2*pi*1e3)
+let c3 = imag(-i(vg3))/(2*pi*1e3)
+echo \"cgg3 \$&c3\" >> results.txt
+echo \"cgg1 \$&c1\" >> results.txt
+echo \"cgg2 \$&c2\" >> results.txt
+.endc
+.end
+"
+set r [bench::run analysis gatecap $d]
+set cox [expr {[dict get $r cgg1]/100e-12}]
+set coxp [expr {[dict get $r cgg3]/100e-12}]
+set cst [expr {2.0/3*5e-6*70e-6*$cox}]
+set cgg_frac [expr {[dict get $r cgg2]/(5e-6*70e-6*$cox)}]
+# the wells' junctions at the operating point, the schematic's well size
+if {![regexp -line {^XDW1 \S+ \S+ \S+ isolbox l=(\S+) w=(\S+)} [subckt_text vi_converter] -> iso_l iso_w]} { die "analysis: no isolbox XDW1 in vi_converter" }
+set vdd_tt [bench::vdd tt]
+set d "* isolbox junctions at the operating point
+.lib cornerDIO.lib dio_tt
+.temp 27
+VA A 0 $opA ac 1
+XD1 A A 0 isolbox l=$iso_l w=$iso_w
+VG G 0 $opG ac 1
+VR R 0 $opG
+XD2 G R 0 isolbox l=$iso_l w=$iso_w
+VO O 0 $opA ac 1
+VN N 0 $vdd_tt
+XD3 O N 0 isolbox l=$iso_l w=$iso_w
+.control
+ac lin 1 10k 10k
+let ca = imag(-i(va))/(2*pi*10e3)
+let cg = imag(-i(vg))/(2*pi*10e3)
+let co = imag(-i(vo))/(2*pi*10e3)
+echo \"isosub \$&ca\" >> results.txt
+echo \"wellg \$&cg\" >> results.txt
+echo \"wellvdd \$&co\" >> results.txt
+.endc
+.end
+"
+set r [bench::run analysis isolbox_op $d]
+set c_isosub [dict get $r isosub]; set c_wellg [dict get $r wellg]; set c_wellvdd [dict get $r wellvdd]
+
+proc cadd {a b} { return [list [expr {[lindex $a 0]+[lindex $b 0]}] [expr {[lindex $a 1]+[lindex $b 1]}]] }
+proc csub {a b} { return [list [expr {[lindex $a 0]-[lindex $b 0]}] [expr {[lindex $a 1]-[lindex $b 1]}]] }
+# complex linear system Y v = J (Gaussian elimination, partial pivoting)
+proc csolve {Y J} {
+    set n [llength $J]
+    for {set k 0} {$k < $n} {incr k} {
+        set p $k; set best [cabs [lindex $Y $k $k]]
+        for {set i [expr {$k+1}]} {$i < $n} {incr i} {
+            set a [cabs [lindex $Y $i $k]]; if {$a > $best} { set best $a; set p $i }
+        }
+        if {$p != $k} {
+            set t [lindex $Y $k]; lset Y $k [lindex $Y $p]; lset Y $p $t
+            set t [lindex $J $k]; lset J $k [lindex $J $p]; lset J $p $t
+        }
+        set piv [lindex $Y $k $k]
+        for {set i [expr {$k+1}]} {$i < $n} {incr i} {
+            set m [cdiv [lindex $Y $i $k] $piv]
+            for {set j $k} {$j < $n} {incr j} { lset Y $i $j [csub [lindex $Y $i $j] [cmul $m [lindex $Y $k $j]]] }
+            lset J $i [csub [lindex $J $i] [cmul $m [lindex $J $k]]]
+        }
+    }
+    set v [lrepeat $n {0.0 0.0}]
+    for {set i [expr {$n-1}]} {$i >= 0} {incr i -1} {
+        set s [lindex $J $i]
+        for {set j [expr {$i+1}]} {$j < $n} {incr j} { set s [csub $s [cmul [lindex $Y $i $j] [lindex $v $j]]] }
+        lset v $i [cdiv $s [lindex $Y $i $i]]
+    }
+    return $v
+}
+# The converter's output current O4 - O1 for a current jin into VG, at angular
+# frequency w; yg: admittance from VG to ground (the input line's far-end
+# admittance). p: dict of gm/gmb/gds per device, caps. Returns {iout v(A..G)}.
+set cv_nodes {A 0 B 1 C 2 D 3 X 4 G 5}
+set cv_devs {M1 {O1 X A A} M2 {X X C A} M3 {X X D B} M4 {O4 X B B}
+             M5 {A B G G} M6 {C B G G} M7 {D A 0 0} M8 {B A 0 0}}
+proc conv_iout {w p yg jin} {
+    set n 6
+    set Y [lrepeat $n [lrepeat $n {0.0 0.0}]]
+    set J [lrepeat $n {0.0 0.0}]
+    proc ix {q} { return [expr {[dict exists $::cv_nodes $q] ? [dict get $::cv_nodes $q] : -1}] }
+    proc addY {Yv i j re im} {
+        upvar $Yv Y
+        if {$i < 0 || $j < 0} return
+        lset Y $i $j [cadd [lindex $Y $i $j] [list $re $im]]
+    }
+    dict for {m t} $::cv_devs {
+        lassign $t d g s b
+        set gm [dict get $p $m gm]; set gmb [dict get $p $m gmb]; set gds [dict get $p $m gds]
+        set id [ix $d]; set ig [ix $g]; set is [ix $s]; set ib [ix $b]
+        # current d -> s: gm (vg - vs) + gmb (vb - vs) + gds (vd - vs)
+        foreach {row sg} [list $id 1.0 $is -1.0] {
+            addY Y $row $ig [expr {$sg*$gm}] 0.0
+            addY Y $row $is [expr {-$sg*($gm+$gmb+$gds)}] 0.0
+            addY Y $row $ib [expr {$sg*$gmb}] 0.0
+            addY Y $row $id [expr {$sg*$gds}] 0.0
+        }
+        # gate-source capacitance
+        set c [dict get $p $m cgs]
+        foreach {a b2 sg} [list $ig $ig 1 $is $is 1 $ig $is -1 $is $ig -1] { addY Y $a $b2 0.0 [expr {$sg*$w*$c}] }
+    }
+    # node capacitances to ground (junctions), the line's admittance at VG
+    foreach q {A B C D X G} { addY Y [ix $q] [ix $q] 0.0 [expr {$w*[dict get $p c$q]}] }
+    addY Y [ix G] [ix G] {*}$yg
+    lset J [ix G] $jin
+    set v [csolve $Y $J]
+    # drain currents of M4 (into O4) and M1 (into O1), drains at ac ground
+    set io {}
+    foreach m {M4 M1} {
+        lassign [dict get $::cv_devs $m] d g s b
+        set vg [lindex $v [ix $g]]; set vs [lindex $v [ix $s]]
+        set gm [dict get $p $m gm]; set gds [dict get $p $m gds]
+        lappend io [csub [cmul [list $gm 0.0] [csub $vg $vs]] [cmul [list $gds 0.0] $vs]]
+    }
+    return [list {*}$io $v]
+}
+# parameters: gm, gmb, gds of the stacks at I (section 1, isolated); M2, M3, M6, M7 at
+# the bias of M1, M4, M5, M8 (same current, same Vgs); M2 and M3 have their bulk on
+# A and B (gmb of M1 at Vsb = 0)
+set cvp [dict create]
+foreach {m like} {M1 M1 M2 M1 M3 M4 M4 M4 M5 M5 M6 M5 M7 M8 M8 M8} {
+    set q [dict get $nodes $like iso]
+    dict set cvp $m gm [dict get $q gm]
+    dict set cvp $m gds [dict get $q gds]
+    dict set cvp $m gmb [expr {$m in {M2 M3} ? [dict get $q gmb] : 0.0}]
+    dict set cvp $m cgs $cst
+}
+dict set cvp cA $c_isosub; dict set cvp cB $c_isosub
+dict set cvp cC 0.0; dict set cvp cD 0.0; dict set cvp cX 0.0
+dict set cvp cG $c_wellg
+# the output mirrors' input nodes: every gate on IN (2/3 W L Cox, gate areas from the
+# netlist) over the input's gm (gm/Id of section 3's units, times 2I = 400 nA: the sum of
+# two converters' outputs at VIN = VREF)
+proc gate_area_on {sub net} {
+    set a 0.0
+    foreach l [split [subckt_text $sub] \n] {
+        if {[regexp {^X\S+ \S+ (\S+) \S+ \S+ sg13_hv_[np]mos w=(\S+) l=(\S+) ng=\S+ m=(\S+)} $l -> g w l m] && $g eq $net} {
+            set a [expr {$a + [si $w]*[si $l]*$m}]
+        }
+    }
+    return $a
+}
+proc si {v} { return [expr [string map {u *1e-6 n *1e-9} $v]] }
+set area_p [gate_area_on pmirror IN]; set area_n [gate_area_on nmirror IN]
+dict set cvp cP [expr {2.0/3*$area_p*$coxp}]; dict set cvp gP [expr {[dict get $mir_gmid XMP]*2*$I}]
+dict set cvp cN [expr {2.0/3*$area_n*$cox}];  dict set cvp gN [expr {[dict get $mir_gmid XMN]*2*$I}]
+# whole transfer at f: input line (y21 into VG, y22 loading VG) -> converter -> output line and C_L
+proc hconv {f p rin cin r0 c0 cl} {
+    set w [expr {2*acos(-1)*$f}]
+    set ti [csqrt [list 0.0 [expr {$w*$rin*$cin}]]]
+    set y21 [cdiv $ti [csinh $ti]]                         ;# times 1/Rin
+    set y22 [cdiv [cmul $ti [ccosh $ti]] [csinh $ti]]      ;# times 1/Rin
+    set yg [list [expr {[lindex $y22 0]/$rin}] [expr {[lindex $y22 1]/$rin}]]
+    set jin [list [expr {[lindex $y21 0]/$rin}] [expr {[lindex $y21 1]/$rin}]]
+    lassign [conv_iout $w $p $yg $jin] i4 i1
+    # the output mirrors, one pole each at their input node: O4 -> XMP -> VOUT;
+    # O1 -> XMD -> ND -> XMN -> VOUT (subtracted)
+    set hp [cdiv {1.0 0.0} [list 1.0 [expr {$w*[dict get $p cP]/[dict get $p gP]}]]]
+    set hn [cdiv {1.0 0.0} [list 1.0 [expr {$w*[dict get $p cN]/[dict get $p gN]}]]]
+    set io [csub [cmul $hp $i4] [cmul [cmul $hp $hn] $i1]]
+    set to [csqrt [list 0.0 [expr {$w*$r0*$c0}]]]
+    set yl [cdiv [cmul $to [ccosh $to]] [csinh $to]]
+    set yt [list [lindex $yl 0] [expr {[lindex $yl 1] + $w*$r0*$cl}]]
+    # VOUT/VIN1 = iout R0/yt; divided by k = R0/Rin
+    return [cdiv [list [expr {[lindex $io 0]*$rin}] [expr {[lindex $io 1]*$rin}]] $yt]
+}
+proc f3db {p rin cin r0 c0 cl} {
+    set h0 [cabs [hconv 10.0 $p $rin $cin $r0 $c0 $cl]]
+    set f 1e3
+    while {[cabs [hconv $f $p $rin $cin $r0 $c0 $cl]]/$h0 > 1/sqrt(2) && $f < 1e7} { set f [expr {$f*1.005}] }
+    return [list $f $h0]
+}
+lassign [f3db $cvp $rin $cin $r0 $c0 $cl] bw_cv h0cv
+# the converter alone (ideal current into VG): its gain at DC and its peak
+proc conv_t {w p} { lassign [conv_iout $w $p {0.0 0.0} {1.0 0.0}] i4 i1; return [cabs [csub $i4 $i1]] }
+set t0 [conv_t [expr {2*acos(-1)*1.0}] $cvp]
+set pk 0.0; set fpk 0.0
+for {set f 1e3} {$f < 1e6} {set f [expr {$f*1.02}]} {
+    set t [conv_t [expr {2*acos(-1)*$f}] $cvp]
+    if {$t > $pk} { set pk $t; set fpk $f }
+}
+# which capacitances matter: each one left out in turn
+set sens {}
+foreach {what keys} {"the gate-source capacitances" cgs "the isolation-to-substrate junctions on A, B" {cA cB} "the well junction on VG" cG "the output mirrors' poles" {cP cN}} {
+    set q $cvp
+    foreach k $keys {
+        if {$k eq "cgs"} { foreach m {M1 M2 M3 M4 M5 M6 M7 M8} { dict set q $m cgs 0.0 } } else { dict set q $k 0.0 }
+    }
+    lappend sens $what [lindex [f3db $q $rin $cin $r0 $c0 $cl] 0]
+}
+# the devices' Cgs one pair at a time
+foreach {what ms} {"M1-M4 (gate X)" {M1 M2 M3 M4} "M5, M6 (gate B, source VG)" {M5 M6} "M7, M8 (gate A, source VREF)" {M7 M8}} {
+    set q $cvp
+    foreach m $ms { dict set q $m cgs 0.0 }
+    lappend sens "Cgs of $what" [lindex [f3db $q $rin $cin $r0 $c0 $cl] 0]
+}
+# the hand's Cgs 20 % off either way (the 2/3 is a long-channel saturation figure)
+set bw_cgs {}
+foreach fac {0.8 1.2} {
+    set q $cvp
+    foreach m {M1 M2 M3 M4 M5 M6 M7 M8} { dict set q $m cgs [expr {$fac*$cst}] }
+    lappend bw_cgs [lindex [f3db $q $rin $cin $r0 $c0 $cl] 0]
+}
+# the wells as first drawn (isolation of A and B at VDD): the well-to-isolation
+# junction at VDD - V(A) on A and B instead of the isolation-to-substrate one
+set q $cvp; dict set q cA $c_wellvdd; dict set q cB $c_wellvdd
+set bw_cv_old [lindex [f3db $q $rin $cin $r0 $c0 $cl] 0]
+say ""
+say "The converter's loop. Node equations of one converter (nodes A, B, C, D, X, VG; M1 O1-X-A, M2 X-X-C, M3 X-X-D,"
+say "M4 O4-X-B, M5 A-B-VG, M6 C-B-VG, M7 D-A-VREF, M8 B-A-VREF, bulk = source but M2 on A's well and M3 on B's; 2I into X"
+say "from the cascoded top, O1, O4, VREF at ac ground), gm = [fmt [expr {[dict get $cvp M1 gm]*1e6}] 3] uS, gds (below 0.1 nS), gmb(M2, M3) = [fmt [expr {[dict get $cvp M2 gmb]*1e6}] 3] uS (section 1,"
+say "stacks at I with the bulk at the source), solved as a complex linear system at each frequency. Capacitances by hand:"
+say "Cox = [fmt [expr {$cox*1e3}] 3] fF/um^2 (the kit's 10u x 10u NMOS in strong inversion), so each 5u/70u stack has Cgs = 2/3 W L Cox ="
+say "[fmt [expr {$cst*1e12}] 3] pF between its gate and source (the model's Cgg of a stack at I in place is [fmt $cgg_frac 2] W L Cox: the 2/3 holds);"
+say "X carries four of them (M1-M4, to A, C, D, B), A two to VREF (M7, M8) and one to X, B two to VG (M5, M6) and one to X."
+say "The wells (isolbox [string map {u {}} $iso_l] x [string map {u {}} $iso_w] um at the operating point): isolation to substrate [fmt [expr {$c_isosub*1e12}] 3] pF on A and on B (their"
+say "isolation is the well itself), well to isolation [fmt [expr {$c_wellg*1e12}] 3] pF on VG (M5/M6's well, isolation at VREF, 0 V across it)."
+say "The input line enters VG as y21 Vin - y22 v(VG) (theta/sinh theta, theta coth theta over Rin)."
+say "The converter alone: O4 - O1 = [fmt $t0 4] x the current into VG at DC, peaking [fmt [expr {20*log10($pk/$t0)}] 2] dB at [fmt [expr {$fpk/1e3}] 3] kHz."
+say "The output mirrors: [fmt [expr {$area_p*1e12}] 3] um^2 of PMOS gates on XMP's and XMD's inputs ([fmt [expr {[dict get $cvp cP]*1e12}] 3] pF, Cox [fmt [expr {$coxp*1e3}] 3] fF/um^2) on"
+say "gm = [fmt [expr {[dict get $cvp gP]*1e6}] 3] uS: a pole at [fmt [expr {[dict get $cvp gP]/(2*acos(-1)*[dict get $cvp cP])/1e3}] 3] kHz; [fmt [expr {$area_n*1e12}] 3] um^2 of NMOS gates (cascodes and stacks) on XMN's input"
+say "([fmt [expr {[dict get $cvp cN]*1e12}] 3] pF) on [fmt [expr {[dict get $cvp gN]*1e6}] 3] uS: [fmt [expr {[dict get $cvp gN]/(2*acos(-1)*[dict get $cvp cN])/1e3}] 3] kHz. O4 reaches VOUT through XMP, O1 through XMD and XMN."
+say "With the RC lines and C_L: f(-3 dB) = [fmt [expr {$bw_cv/1e3}] 3] kHz (RC lines alone [fmt [expr {$bw_rc/1e3}] 3] kHz)."
+say "Which capacitances matter (f(-3 dB) with each left out):"
+foreach {what f} $sens { say "  $what: [fmt [expr {$f/1e3}] 3] kHz" }
+say "The loop's capacitances set its peaking, which lifts the -3 dB point above the RC lines': the well junction on"
+say "VG and Cgs of M7, M8 (on A) raise it, Cgs of M1-M4 (on X) lowers it, the isolation-to-substrate junctions on A and B"
+say "hardly count. With every Cgs 20 % smaller or larger: [fmt [expr {[lindex $bw_cgs 0]/1e3}] 3] / [fmt [expr {[lindex $bw_cgs 1]/1e3}] 3] kHz."
+say "With the A and B wells as first drawn (isolation at VDD: the well-to-isolation junction, [fmt [expr {$c_wellvdd*1e12}] 3] pF at"
+say "[fmt [expr {$vdd_tt - $opA}] 2] V, on A and B instead) the same model gives [fmt [expr {$bw_cv_old/1e3}] 3] kHz."
+say "The wells' gain over the first drawing comes from taking the well-to-isolation junction off A and B."
+say "Left out: the diffusion junctions and the stacks' inner nodes (each stack is one device), the drain's share of"
+say "the channel charge (a stack at I has C(drain, gate) about 1/3 of its Cgg in the model's charge partition, 0"
+say "here), the body-to-channel capacitance of M2 and M3 (A and B to C and D), the sink and top sources' output"
+say "capacitance, the mirrors' cascode nodes and the mirrors' output conductance."
+row bw_hand [format %.4g [expr {$bw_cv/1e3}]] kHz "converter's loop (node equations) with the rppd RC lines and C_L"
+row bw_hand_oldwells [format %.4g [expr {$bw_cv_old/1e3}]] kHz "the same with the A and B wells' isolation at VDD (as first drawn)"
 # area
 set gate_area [expr {16*350 + 18*(2.5*50 + 5*2) + 12*(1*20 + 2*2) + 19*(2*20 + 10) + 2*2*(10*20 + 40) + 2*(5*1.5*50 + 5*20*2) + 10}]
 set dev_area [expr {1.3*$gate_area + 8*$well_overhead + 23*30.0}]

@@ -31,12 +31,18 @@ if {[file exists $bt]} {
         lassign [split $line \t] b v c k m u d
         if {$b eq "adder" && [string match hand_* $c]} { append out "| $c | $m % | $d |\n" }
     }
-    append out "\nBeyond 20 %, with the reason:\n\n"
-    append out "- bandwidth: the hand model keeps only the rppd RC lines and the load; the converter's underdamped loop it leaves\n"
-    append out "  out peaks near 70 kHz and lifts the simulated -3 dB point above it (section 4).\n"
-    append out "- Monte Carlo sigmas: the sample sigma of the bench carries its own sampling error (about 1/sqrt(2N)), and the\n"
+    append out "\nBeyond 20 % or near it, with the reason:\n\n"
+    append out "- bandwidth: the hand model is the converter's loop (node equations, section 4), the output mirrors' poles and the\n"
+    append out "  rppd RC lines with the load. The RC lines alone gave 62.8 kHz, 26 % below the simulated 78.9 kHz (the loop's\n"
+    append out "  peaking, which they leave out, lifts the -3 dB point). What the model still leaves out is listed in section 4.\n"
+    append out "- Monte Carlo sigmas: the sample sigma of the bench carries its own sampling error (about 1/sqrt(2(N-1)): 15 % at\n"
+    append out "  the short form's 24 runs); long runs (200 at tt) put the gain sigma at +20 % (VIN1; +15 % with VIN2 pooled)\n"
+    append out "  and the offset sigma at +3 % of the hand figures, so at 24 runs these two rows cross their 30 % limit with a\n"
+    append out "  probability of about 26 % and 5 % whenever the netlist changes the draws (blocks/adder/bench.tcl). The\n"
     append out "  series stacks (two to seven segments) match about 10 % worse than the area law: pair Monte Carlo (300 runs)\n"
-    append out "  gave 0.58 % for a 5u/50u stack against 0.53 % by Pelgrom and 0.45 % for the 5u/70u ncv against 0.40 %.\n"
+    append out "  gave 0.58 % for a 5u/50u stack against 0.53 % by Pelgrom and 0.45 % for the 5u/70u ncv against 0.40 %; each\n"
+    append out "  signal mirror alone at its in-place bias (3000 runs, tt) gives XMP 0.358, XMN 0.431, M8/M7 0.430 % against the\n"
+    append out "  hand's 0.339, 0.380, 0.396 % (+6, +13, +9 %).\n"
     append out "  The first version of the gain estimate used the mirrors' current-ratio errors and came out 33 % high\n"
     append out "  against Monte Carlo; a regression of the Monte Carlo gains on the mirror ratios gave 0.3 per mirror\n"
     append out "  instead of 0.5, which is m = d ln gm/d ln Id = 0.6 of the moderate inversion (section 3 now uses it).\n"
