@@ -88,6 +88,21 @@ kit ihp-sg13g2 0.3.0). Each line says what we saw and where the flow handles it.
   seen by the next run. Written by a deck of its own before, it halves the
   adder's schematic Monte Carlo (119.5 -> 56.3 s for 12 runs); on an extraction
   (627 nodesets) an operating point took 25-36 s instead of 10-16 s.
+- *ngspice mc_source keeps every circuit*: each `mc_source` loads a new
+  circuit and keeps the old ones with their plots (about 3 MB a run for the
+  adder's five signal mirrors alone); the runs slow down as the process grows
+  (100 runs 9.3 s, 400 runs 56 s of CPU and 1.25 GB). `destroy all` and
+  `remcirc` at the end of each run keep it flat (7.2 s, 28.8 s, 19 MB; the
+  numbers identical to the last digit). On the whole adder (8-12 runs a
+  process) it made no difference (20 s against 21 s for 12 runs).
+- *Kit mismatch per instance*: the mismatch sections draw `delvto` and
+  `factuo` with sigma A/sqrt(m w l), but `w` and `l` each with 3 nm whatever
+  m is (an m=5 instance gets one dW, not five). The draws are per instance of
+  the device subcircuit, so copies of a cell in one deck are independent
+  samples; each instance also costs about 1.6 ms of mc_source (the subcircuit
+  includes the parameter library), so a copy per sample is no cheaper than a
+  run per sample (and the operating point of 50 copies of the five mirrors
+  took 6.9 s, against 13 ms for one).
 - *isolbox diode in transients*: the adder_top extraction's start-up at ss,
   -40 C stops with "timestep too small" on the isolbox's dpwdnw diode with
   gear/trtol 2 and runs into the time limit with gear/trtol 1, itl4 50; gear,
