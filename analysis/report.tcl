@@ -20,7 +20,7 @@ Decisions, with the sections that fix them:
   0.66 V higher, beyond the 3.0 V supply (section 2).
 - I = 200 nA, VREF = 0.75 V (headroom at ss, -40 C, 3.0 V), Rin = 152 x 51.5 kohm = 7.83 Mohm (|i|/I = 0.72 at 3.0 V),
   complementary outputs, R0 = 57 segments = 2.94 Mohm, k = R0/Rin = 0.375, full scale 2.025 V (section 4).
-- Mirrors sized for 0.5 % at 1 sigma of the current ratio (section 3); supply 2.6 uA; area estimate 0.05 mm^2 (section 4).
+- Mirrors sized for 0.5 % at 1 sigma of the current ratio (section 3); supply 2.7 uA; area estimate 0.05 mm^2 (section 4).
 "
 append out [string range $h $first end]
 append out "\n## 5. Hand figures against simulation of the schematic\n\n"
@@ -62,6 +62,17 @@ if {[file exists $bt]} {
     dict for {b ks} $F { dict for {k cs} $ks {
         append out "| $b | $k | [dict get $cs ve_max] | [dict get $cs gain_err_in1] | [dict get $cs nonlinearity] |\n"
     } }
+    # mismatch faults: the mirrors' Monte Carlo (rows mirror_sigma_*, limit 0.5 % at mc_tt)
+    set mf ""
+    foreach line [lrange [split [string trim [readfile $bt]] \n] 1 end] {
+        lassign [split $line \t] b v c k m u d
+        if {[string match adder_* $b] && [string match mirror_sigma_* $c] && $c ne "mirror_sigma_max" && ![dict exists $F $b]} {
+            append mf "| $b | $k | $c | $m |\n"
+        }
+    }
+    if {$mf ne ""} {
+        append out "\n| fault | corner | mirror row (each mirror alone; limit 0.5 %) | % |\n|---|---|---|---|\n$mf"
+    }
     append out "\nThe specification rows of the adder, all corners, are in blocks/adder/datasheet.md.\n"
 }
 writefile [file join $top analysis REPORT.md] $out

@@ -8,7 +8,7 @@ Decisions, with the sections that fix them:
   0.66 V higher, beyond the 3.0 V supply (section 2).
 - I = 200 nA, VREF = 0.75 V (headroom at ss, -40 C, 3.0 V), Rin = 152 x 51.5 kohm = 7.83 Mohm (|i|/I = 0.72 at 3.0 V),
   complementary outputs, R0 = 57 segments = 2.94 Mohm, k = R0/Rin = 0.375, full scale 2.025 V (section 4).
-- Mirrors sized for 0.5 % at 1 sigma of the current ratio (section 3); supply 2.6 uA; area estimate 0.05 mm^2 (section 4).
+- Mirrors sized for 0.5 % at 1 sigma of the current ratio (section 3); supply 2.7 uA; area estimate 0.05 mm^2 (section 4).
 
 
 Bias: I = 200 nA per converter half (2I = 400 nA), VREF = 0.75 V.
@@ -39,7 +39,7 @@ We run the loop devices at gm/Id = 7.49 V^-1 on purpose: strong enough that the 
 0.5 % at 1 sigma in 350 um^2 (section 3), weak enough that X = VREF + 2 Vgs leaves room for the top source at 3.0 V.
 With each pair in its own isolated p-well tied to its source (eta = 0 in eq. 61, which becomes eq. 48), the hand
 error is below 1 uV (only gds separates the four gm); the converter alone gives
--0.043 .. 0.284 mV.
+-0.045 .. 0.3 mV.
 
 ## 2. Compensation by device ratio (eqs. 62-64) or isolated wells
 
@@ -75,11 +75,17 @@ Isolated p-wells (nBuLay under an n-well ring), one per pair: four per converter
 costs about 560 um^2 of ring and enclosure (4.48e+03 um^2 in all), adds 0.684 pF from the well
 to its isolation, and at 125 C leaks 40.7 pA well-to-isolation and 1.53 nA isolation-to-substrate.
 So the isolation of the VG and VREF wells is tied to VREF (no supply capacitance on the virtual ground, no
-substrate leakage drawn from VG); that of the A and B wells to VDD (their leakage then comes from the supply).
+substrate leakage drawn from VG). That of the A and B wells is tied to the well itself (A, B): the well-to-isolation
+junction then carries no voltage, so the supply has no capacitance onto A and B (at VDD, the 0.684 pF of each
+well brought 25 of the 33 mV/V of supply ripple at 10 kHz to VOUT, measured by giving each group of devices its own supply),
+and the isolation-to-substrate leakage flows out of A into O1 (M1's source) and out of B into O4 (M4's source): with
+I(M5) = I(M6) = I(M2) and I(M7) = I(M8) = I(M3), O1 = I - i/2 + leak_A and O4 = I + i/2 + leak_B, so it cancels in O4 - O1
+but for the difference of two equal wells' leakages at different voltages. Tied to X instead, the leakage of both wells
+leaves X and lands whole in O4 - O1 (about 20 mV of offset at 125 C, simulated).
 
 Choice: isolated wells. They null v_e at every corner, temperature and supply to the mismatch level, at any
 inversion level, and keep X 0.66 V lower than the compensated ratio, which is what lets the adder run
-from 3.0 V with VREF = 0.75 V. The price is 4.48e+03 um^2 and a supply-to-node capacitance that sets the 10 kHz PSRR.
+from 3.0 V with VREF = 0.75 V. The price is 4.48e+03 um^2 and each well's junction capacitance on its node.
 
 ## 3. Mirror sizing for mismatch (eqs. 98-101, Pelgrom)
 
@@ -96,8 +102,8 @@ WL for 0.5 % (1 sigma) of a 1:1 pair: 2 ((gm/Id A_VT)^2 + A_beta^2)/0.005^2.
 | XMD | PMOS mirror of sum(I-i) (gain) | 10u/20u | 7.49 | 0.57 | 200 | 1:1 | 0.339 | 0.198 | 92.2 |
 | XMN | NMOS mirror of sum(I-i) (gain) | 1.5u/50u | 7.39 | 0.61 | 75 | 5:5 | 0.38 | 0.234 | 216 |
 | TOP | GP -> 2I top source (offset) | 2u/20u | 9.2 | 0.6 | 40 | 1:8 | 0.697 | 0.422 | 138 |
-| PS | GP -> PS (offset) | 2u/20u | 9.2 | 0.6 | 40 | 1:2 | 0.805 | 0.487 | 138 |
-| SNK | GN -> 2I sink (offset) | 2.5u/50u | 10.8 | 0.64 | 125 | 2:8 | 0.533 | 0.344 | 455 |
+| PS | GP -> PS (offset) | 2u/20u | 9.2 | 0.6 | 40 | 1:4 | 0.735 | 0.445 | 138 |
+| SNK | GN -> 2I sink (offset) | 2.5u/50u | 10.8 | 0.64 | 125 | 4:8 | 0.413 | 0.267 | 455 |
 
 Gain of one input: G = 1 + (e_XMP + e_XMD + e_XMN + e_M78)/2 (the M5/M6 error cancels between the I+i and I-i outputs),
 plus the R0/Rin ratio (0.042 %, rppd 0.6 % for 1u x 10u scaled by area). Here e is the error of each mirror's
@@ -106,8 +112,8 @@ gm_out/gm_in by only m gm/Id dVt, m = d ln gm/d ln Id (from the operating points
 (0.367 % if the ratio errors were slope errors). The spec's mirror rows hold the current ratio itself, the harder figure.
 Output offset: the bias currents are removed by mirrors, so their mismatch lands in R0: sum_k (T_k - S_k) + I (e78_1 + e78_2)
 + 2I (e_XMP - e_XMD - e_XMN). The reference unit's own error is common to the tops and the sinks and cancels; PS and GN
-are common to both converters: sigma(sum (T - S)) = 2I sqrt(2.25 (u^2 + n^2)) = 5.65 nA with the unit sigmas
-u = 0.658 % (pbu), n = 0.675 % (nbu); in all 6.26 nA, times R0 = 18.4 mV at the output. Every signal mirror
+are common to both converters: sigma(sum (T - S)) = 2I sqrt(1.25 (u^2 + n^2)) = 4.21 nA with the unit sigmas
+u = 0.658 % (pbu), n = 0.675 % (nbu); in all 5 nA, times R0 = 14.7 mV at the output. Every signal mirror
 is below 0.5 % at 1 sigma; the Monte Carlo bench checks both figures.
 
 ## 4. Budget
@@ -116,14 +122,20 @@ is below 0.5 % at 1 sigma; the Monte Carlo bench checks both figures.
 |---|---|
 | XNR: PMOS reference (GP) | 50 |
 | XNV: cascode bias (VCP) | 50 |
-| XPS: copy of GP for the sinks (GN) | 100 |
+| XPS: copy of GP for the sinks (GN; 4 units, the GN pole at 10 kHz) | 200 |
 | XT1, XT2: top sources 2I | 800 |
 | converter outputs I-i and I+i (both converters) | 800 |
 | XMP, XMD outputs: sum(I+i), sum(I-i) | 800 |
-| adder total (IBIAS, 500 nA into the pin, is the bias block's) | 2600 |
+| adder total (IBIAS, 500 nA into the pin, is the bias block's) | 2700 |
 
 The sinks (2I at each VG, 2I into the NMOS output mirror) return these currents to VSS; VREF sinks 4I + 2(i1 + i2)
-and the R0 current. With the bias block at 1.1 uA (its own budget) the total is 3.7 uA against 4 uA.
+and the R0 current. With the bias block at 1.1 uA (its own budget) the total is 3.8 uA against 4 uA.
+
+XPS is four units (200 nA) for the supply rejection of the top: the sinks follow the tops through GP -> PS -> GN, and
+GN's pole (the GN diodes' gm over about 10 pF of sink gates) lags the sinks behind the tops, so a ripple in IBIAS (the
+reference's IOUT carries the supply's) leaves a T - S difference in each converter that R0 turns into output. With two
+units (100 nA, the pole near 50 kHz, 12 degrees at 10 kHz) VOUT moved by 1.95 mV per nA of IBIAS at 10 kHz; with four,
+1.26 mV/nA (schematic, tt; 2.5 uV/nA at DC either way).
 
 Input resistor: Rin = (3.0 - VREF)/(2 x 0.72 x I) = 7.812 Mohm, rounded up to 152 rppd segments of
 0.5u x 100u (51.52 kohm each): Rin = 7.832 Mohm; |i|/I = 0.718 at 3.0 V (0.86 at res_bcs; below 1 with IBIAS down 15 %).
@@ -138,9 +150,41 @@ source (needs about 0.3 V), so VREF = 0.75 V leaves 0.19 V of margin; VREF much 
 Bandwidth: rppd carries 9.5 fF per segment (model: 90 aF/um^2, 25 aF/um edge), so Rin is an RC line of
 1.44 pF and R0 one of 0.542 pF. Input line (short-circuit transfer theta/sinh theta) times the
 output line (theta coth theta) with C_L = 0.5 pF: f(-3 dB) = 62.8 kHz (110 kHz unloaded).
-(An ac run of one segment gives 9.6 fF, so the capacitance is right.) The converter is left out: its cross-coupled loop
-(A and B nodes, 2 x 2/3 x 350 um^2 x 4.6 fF/um^2 = 2.1 pF each on gm = 1.5 uS, about 110 kHz) is underdamped and peaks
-near 70 kHz, which pushes the simulated -3 dB point above this RC-only figure and rings in the step response.
+(An ac run of one segment gives 9.6 fF, so the capacitance is right.)
+
+The converter's loop. Node equations of one converter (nodes A, B, C, D, X, VG; M1 O1-X-A, M2 X-X-C, M3 X-X-D,
+M4 O4-X-B, M5 A-B-VG, M6 C-B-VG, M7 D-A-VREF, M8 B-A-VREF, bulk = source but M2 on A's well and M3 on B's; 2I into X
+from the cascoded top, O1, O4, VREF at ac ground), gm = 1.49 uS, gds (below 0.1 nS), gmb(M2, M3) = 0.482 uS (section 1,
+stacks at I with the bulk at the source), solved as a complex linear system at each frequency. Capacitances by hand:
+Cox = 4.44 fF/um^2 (the kit's 10u x 10u NMOS in strong inversion), so each 5u/70u stack has Cgs = 2/3 W L Cox =
+1.04 pF between its gate and source (the model's Cgg of a stack at I in place is 0.68 W L Cox: the 2/3 holds);
+X carries four of them (M1-M4, to A, C, D, B), A two to VREF (M7, M8) and one to X, B two to VG (M5, M6) and one to X.
+The wells (isolbox 80.475 x 18.85 um at the operating point): isolation to substrate 0.124 pF on A and on B (their
+isolation is the well itself), well to isolation 1.35 pF on VG (M5/M6's well, isolation at VREF, 0 V across it).
+The input line enters VG as y21 Vin - y22 v(VG) (theta/sinh theta, theta coth theta over Rin).
+The converter alone: O4 - O1 = 1 x the current into VG at DC, peaking 3.7 dB at 87.8 kHz.
+The output mirrors: 400 um^2 of PMOS gates on XMP's and XMD's inputs (1.19 pF, Cox 4.47 fF/um^2) on
+gm = 3 uS: a pole at 400 kHz; 1.15e+03 um^2 of NMOS gates (cascodes and stacks) on XMN's input
+(3.4 pF) on 2.96 uS: 138 kHz. O4 reaches VOUT through XMP, O1 through XMD and XMN.
+With the RC lines and C_L: f(-3 dB) = 81.4 kHz (RC lines alone 62.8 kHz).
+Which capacitances matter (f(-3 dB) with each left out):
+  the gate-source capacitances: 56.5 kHz
+  the isolation-to-substrate junctions on A, B: 83 kHz
+  the well junction on VG: 62.2 kHz
+  the output mirrors' poles: 89.5 kHz
+  Cgs of M1-M4 (gate X): 110 kHz
+  Cgs of M5, M6 (gate B, source VG): 83.8 kHz
+  Cgs of M7, M8 (gate A, source VREF): 66.3 kHz
+The loop's capacitances set its peaking, which lifts the -3 dB point above the RC lines': the well junction on
+VG and Cgs of M7, M8 (on A) raise it, Cgs of M1-M4 (on X) lowers it, the isolation-to-substrate junctions on A and B
+hardly count. With every Cgs 20 % smaller or larger: 85.1 / 77 kHz.
+With the A and B wells as first drawn (isolation at VDD: the well-to-isolation junction, 0.891 pF at
+1.7 V, on A and B instead) the same model gives 71.8 kHz.
+The wells' gain over the first drawing comes from taking the well-to-isolation junction off A and B.
+Left out: the diffusion junctions and the stacks' inner nodes (each stack is one device), the drain's share of
+the channel charge (a stack at I has C(drain, gate) about 1/3 of its Cgg in the model's charge partition, 0
+here), the body-to-channel capacitance of M2 and M3 (A and B to C and D), the sink and top sources' output
+capacitance, the mirrors' cascode nodes and the mirrors' output conductance.
 
 Area (estimate until the layout exists): gate area 1.14e+04 um^2, devices with diffusion, wells and n-wells
 2e+04 um^2; rppd body 1.8e+04 um^2, drawn at a 0.68 um pitch with heads 2.53e+04 um^2; with 10 % routing
@@ -154,19 +198,25 @@ higher-sheet resistor (rhigh, outside the brief's device set).
 |---|---|---|
 | hand_rin_err | -0.00 % | sim 7.832e+06 vs hand 7.832e+06 (netlist Rin vs hand) |
 | hand_r0_err | 0.00 % | sim 2.937e+06 vs hand 2.937e+06 (netlist R0 vs hand) |
-| hand_bw_err | 11.68 % | sim 70.09 vs hand 62.76 (bandwidth kHz) |
-| hand_gain_sigma_err | 18.84 % | sim 0.2655 vs hand 0.2234 (Monte Carlo gain sigma %, VIN1) |
-| hand_offset_sigma_err | -3.32 % | sim 17.78 vs hand 18.39 (Monte Carlo output offset sigma mV) |
-| hand_idd_err | 1.03 % | sim 2.627 vs hand 2.6 (supply current uA) |
-| hand_ve_noiso_err | 13.33 % | sim 28.63 vs hand 25.26 (v_e with the body effect (isolation removed), mV) |
+| hand_bw_err | -3.10 % | sim 78.85 vs hand 81.37 (bandwidth kHz) |
+| hand_gain_sigma_err | 24.00 % | sim 0.277 vs hand 0.2234 (Monte Carlo gain sigma %, VIN1) |
+| hand_offset_sigma_err | -20.80 % | sim 11.63 vs hand 14.68 (Monte Carlo output offset sigma mV) |
+| hand_idd_err | 1.05 % | sim 2.728 vs hand 2.7 (supply current uA) |
+| hand_ve_noiso_err | 13.24 % | sim 28.6 vs hand 25.26 (v_e with the body effect (isolation removed), mV) |
 
-Beyond 20 %, with the reason:
+Beyond 20 % or near it, with the reason:
 
-- bandwidth: the hand model keeps only the rppd RC lines and the load; the converter's underdamped loop it leaves
-  out peaks near 70 kHz and lifts the simulated -3 dB point above it (section 4).
-- Monte Carlo sigmas: the sample sigma of the bench carries its own sampling error (about 1/sqrt(2N)), and the
+- bandwidth: the hand model is the converter's loop (node equations, section 4), the output mirrors' poles and the
+  rppd RC lines with the load. The RC lines alone gave 62.8 kHz, 26 % below the simulated 78.9 kHz (the loop's
+  peaking, which they leave out, lifts the -3 dB point). What the model still leaves out is listed in section 4.
+- Monte Carlo sigmas: the sample sigma of the bench carries its own sampling error (about 1/sqrt(2(N-1)): 15 % at
+  the short form's 24 runs); long runs (200 at tt) put the gain sigma at +20 % (VIN1; +15 % with VIN2 pooled)
+  and the offset sigma at +3 % of the hand figures, so at 24 runs these two rows cross their 30 % limit with a
+  probability of about 26 % and 5 % whenever the netlist changes the draws (blocks/adder/bench.tcl). The
   series stacks (two to seven segments) match about 10 % worse than the area law: pair Monte Carlo (300 runs)
-  gave 0.58 % for a 5u/50u stack against 0.53 % by Pelgrom and 0.45 % for the 5u/70u ncv against 0.40 %.
+  gave 0.58 % for a 5u/50u stack against 0.53 % by Pelgrom and 0.45 % for the 5u/70u ncv against 0.40 %; each
+  signal mirror alone at its in-place bias (3000 runs, tt) gives XMP 0.358, XMN 0.431, M8/M7 0.430 % against the
+  hand's 0.339, 0.380, 0.396 % (+6, +13, +9 %).
   The first version of the gain estimate used the mirrors' current-ratio errors and came out 33 % high
   against Monte Carlo; a regression of the Monte Carlo gains on the mirror ratios gave 0.3 per mirror
   instead of 0.5, which is m = d ln gm/d ln Id = 0.6 of the moderate inversion (section 3 now uses it).
@@ -177,9 +227,17 @@ Beyond 20 %, with the reason:
 
 | fault | corner | ve_max mV (limit 5) | gain_err_in1 % (limit +-0.5) | nonlinearity % FS (limit 0.1) |
 |---|---|---|---|---|
-| adder_noiso | tt | 28.6258 | -1.3596 | 0.0547 |
-| adder_noiso | ss_m40_3v0 | 34.3398 | -90.9764 | 10.5005 |
-| adder_mirror_half_w | tt | 0.2594 | -49.5463 | 0.1305 |
-| adder_mirror_half_w | ss_m40_3v0 | 0.0904 | -49.4088 | 0.1364 |
+| adder_noiso | tt | 28.6020 | -1.3593 | 0.0546 |
+| adder_noiso | ss_m40_3v0 | 34.3586 | -91.0118 | 10.4984 |
+| adder_mirror_half_w | tt | 0.2759 | -49.5467 | 0.1308 |
+| adder_mirror_half_w | ss_m40_3v0 | 0.0904 | -49.4091 | 0.1362 |
+
+| fault | corner | mirror row (each mirror alone; limit 0.5 %) | % |
+|---|---|---|---|
+| adder_xmn_small | mc_tt | mirror_sigma_p1 | 0.3324 |
+| adder_xmn_small | mc_tt | mirror_sigma_p2 | 0.3528 |
+| adder_xmn_small | mc_tt | mirror_sigma_n | 3.1688 |
+| adder_xmn_small | mc_tt | mirror_sigma_m78 | 0.4085 |
+| adder_xmn_small | mc_tt | mirror_sigma_m56 | 0.3946 |
 
 The specification rows of the adder, all corners, are in blocks/adder/datasheet.md.
