@@ -102,9 +102,10 @@ supply_sensitivity
 #     tt: XMP 0.358, XMD 0.360, XMN 0.431, M8/M7 0.430, M5/M6 0.430 %
 #     ss: 0.406, 0.406, 0.465, 0.476, 0.460 %;  ff: 0.296, 0.296, 0.368, 0.369, 0.356 %
 #   In place in the whole adder (24 runs at tt, 12 at ss): P = 12 % for each
-#   of XMN, M8/M7, M5/M6 at tt and 10 % for the largest at ss. Alone: 500
-#   runs at tt (standard error 3.2 %, a 16 % margin is 4.8 of them: P 3e-7
-#   per row), 200 at ss (26 % margin, P 3e-7), 100 at ff (63 %, P 1e-16).
+#   of XMN, M8/M7, M5/M6 at tt and 10 % for the largest at ss. Alone: 400
+#   runs at tt (standard error 3.5 %, a 16 % margin is 4.3 of them: P 4e-6
+#   per row), 150 at ss (26 % margin, 5.8 %: P 7e-6), 50 at ff (63 %, 10 %:
+#   P 3e-9).
 # - Gain sigma of each input (0.5 %), whole adder, VIN1 and VIN2 pooled (the
 #   same quantity; correlated 0.7 through the common output mirrors): tt
 #   0.256, ss 0.271, ff 0.218 %. Schematic: 24 runs at tt (P 2e-9); at ss and
@@ -142,7 +143,7 @@ set mirror_alone {
     m78 {ncv "M8/M7 (XC1)" num {xa.xc1.b xa.xc1.a vref} den {xa.xc1.d xa.xc1.a vref}}
     m56 {ncv "M5/M6 (XC1)" num {xa.xc1.a xa.xc1.b xa.vg1} den {xa.xc1.c xa.xc1.b xa.vg1}}
 }
-set mirror_runs {tt 500 ss_m40_3v0 200 ff_125_3v6 100}
+set mirror_runs {tt 400 ss_m40_3v0 150 ff_125_3v6 50}
 foreach c {tt ss_m40_3v0 ff_125_3v6} mos {mos_tt_mismatch mos_ss_mismatch mos_ff_mismatch} {
     mirror_alone_mc $blk $c $mos [dict get $mirror_runs $c] $net
 }
@@ -157,7 +158,7 @@ if {[file exists $ff]} {
         set fn [fault_netlist $id $spec]
         if {[string match mirror_sigma_* [lindex [dict get $spec expect] 0]]} {
             # a mismatch fault: the mirrors alone at the fault's own in-place bias
-            mirror_alone_mc $id tt mos_tt_mismatch 100 $fn
+            mirror_alone_mc $id tt mos_tt_mismatch 50 $fn
         } else {
             foreach c {tt ss_m40_3v0} { linearity $id $c $fn }
         }

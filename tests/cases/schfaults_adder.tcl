@@ -34,7 +34,7 @@ fault adder_mirror_half_w {
 # Mirror area cut tenfold: the stacks of XMN's cell (nmirror) with 1 um
 # segments instead of 10 um (1.5u/50u -> 1.5u/5u per unit, five units a side
 # as drawn). The ratio stays 1 (gain_err_in1 -0.21 % at tt, within its 0.5 %);
-# its mismatch grows to 3.2 % (100 runs at tt, measured): caught by
+# its mismatch grows to 3.2 % (100 runs at tt, measured; the bench runs 50): caught by
 # mirror_sigma_n, the mirror alone at the fault's
 # own in-place bias (blocks/adder/bench.tcl runs the mirrors' Monte Carlo on
 # this netlist). (One unit a side instead of five moved XMN only to about
