@@ -463,8 +463,10 @@ echo \"done 1\" >> results.txt
     # the mirrors' ratios in place: information (few runs); the judged rows
     # mirror_sigma_* come from each mirror alone (proc mirror_alone_mc)
     set smax 0.0
+    set mnames [dict create]
+    foreach {m a b t name} $::mc_mirrors { dict set mnames $m $name }
     foreach m $mtags {
-        set name [lindex [lsearch -inline -exact -index 0 [lmap {a b c d e} $::mc_mirrors {list $a $e}] $m] 1]
+        set name [dict get $mnames $m]
         lassign [mean_sd $M($m)] mu s
         bench::row $::blk $::view mirror_sigma_inplace_$m $c [format %.4f $s] % \
             "$name current ratio in place, whole-adder Monte Carlo, $n runs (standard error $se %), mean [format %.4f $mu] %; information: the judged figure is mirror_sigma_$m, the mirror alone"
