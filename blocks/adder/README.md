@@ -106,6 +106,66 @@ against simulation. The procedures live in `bench_procs.tcl`, shared with the
 top's bench (`blocks/adder_top/bench.tcl`: the adder biased by its reference). `EMSOMA_SHORT=1` runs fewer Monte Carlo points and a coarser
 DC step.
 
+### Monte Carlo and its sampling error
+
+A 1-sigma estimate from n runs has a relative standard error of about
+1/sqrt(2(n-1)): 15 % at 24 runs, 21 % at 12, 32 % at 6. The seeds are fixed
+(a run repeats exactly), but any change of the netlist redraws the numbers
+every device gets, so a row whose true value lies within a few standard
+errors of its limit passes or fails by the draw: XMN's in-place ratio read
+0.417 % on main and 0.513 % (against 0.5) after the wells changed, from the
+same seeds 1..24. The benches therefore size each Monte Carlo from its margin
+(`bench.tcl` has the numbers; P is the chance that a run crosses the limit if
+the true sigma is the best estimate from long runs):
+
+| rows | how | runs (short form) | best estimate | margin | standard error | P before -> now |
+|---|---|---|---|---|---|---|
+| mirror_sigma_p1/p2/n/m78/m56, mc_tt (0.5 %) | each mirror alone at its in-place bias | 400 (24 in place before) | 0.358, 0.360, 0.431, 0.430, 0.430 % (3000 runs) | 16 % (XMN, M8/M7, M5/M6) | 3.5 % (14.7 %) | 0.12 -> 4e-6 per row |
+| mirror_sigma_max, mc_ss_m40_3v0 (0.6 %) | alone | 150 (12) | 0.476 % (M8/M7, 1500 runs) | 26 % | 5.8 % (21 %) | 0.10 -> 7e-6 |
+| mirror_sigma_max, mc_ff_125_3v6 (0.6 %) | alone | 50 (12) | 0.369 % | 63 % | 10 % (21 %) | 2e-3 -> 3e-9 |
+| gain_err_sigma_in1/in2 schematic, mc_tt (0.5 %) | whole adder | 24 | 0.256 % (200 runs, inputs pooled) | 95 % | 14.7 % | 2e-9 |
+| the same, mc_ss / mc_ff | whole adder | 16 (12) | 0.271 / 0.218 % (100 runs) | 85 / 129 % | 18 % | 1e-4 -> 8e-6 / 2e-8 -> 1e-10 |
+| gain_err_sigma_in1/in2 extraction, mc_tt / ss / ff | whole adder, small-signal run alone | 12 / 16 / 8 (6) | as the schematic (40 runs of the extraction at ss: 0.29 %) | 72-129 % | 21 / 18 / 27 % (32 %) | 2e-3 / 5e-3 to 1e-2 / 8e-5 -> 2e-5 / 8e-6 to 9e-5 / 5e-6 |
+| offset_sigma, mc_tt / ss (30 mV) | whole adder | 24 / 16 (12) | 15.2 / 17.7 mV | 98 / 69 % | 15 / 18 % | 7e-10 / 9e-4 -> 2e-4 |
+
+The mirrors alone: `bench_procs.tcl` (`mirror_alone_mc`) reads the adder's
+operating point at VIN1 = VIN2 = VREF at the corner, then runs the cells of
+the netlist (pmirror for XMP and XMD, nmirror for XMN: input current forced,
+VC and the output held at their in-place voltages; the converter's ncv pairs
+M8/M7 and M5/M6 in their wells, bulk = source, gate, drains and source held)
+with the corner's kit mismatch section, about 75-130 ms of ngspice CPU a run
+for all five. To first order a ratio's mismatch is the same whether the input
+current or the gate voltage is held, so both forms measure the in-place
+figure; the whole-adder runs still report the in-place ratios
+(`mirror_sigma_inplace_*`, not judged). Each run ends with `destroy all` and
+`remcirc`: without them ngspice keeps every mc_source's circuit (3 MB a run)
+and slows down as it grows (400 runs: 56 s against 29 s of CPU, same
+figures). A planted fault (`adder_xmn_small`, XMN's stacks at a tenth of
+their length) reads 3.2 % and must fail mirror_sigma_n.
+
+Cost, measured on this branch's short bench (ngspice CPU from the cpu.txt
+files, default two OpenMP threads, the bench pinned to three cores of a
+shared machine; the same conditions for both): 2280 s before, 2516 s after.
+Of the difference, the mirrors alone take 94 s (400/150/50 runs and their
+three bias points, the planted fault 8 s), the schematic Monte Carlo 153 ->
+190 s (16 runs at ss and ff), the extraction's 232 -> 284 s (36 small-signal
+runs instead of 18 runs of operating point plus small-signal run: a run
+without the separate operating point costs about two thirds, not half); the
+rest, unchanged, read 1895 and 1948 s (machine load). At 125 C the mirror
+alone's mean ratio (terminal currents) and the in-place nominal one (the
+devices' ids) differ by the drain junctions' leakage (XMP: +0.005 % against
+-0.061 %, nominal, ff); the sigma does not see it.
+
+Not robust yet: `hand_gain_sigma_err` and `hand_offset_sigma_err` compare the
+24 runs at tt with the hand's Pelgrom figures (limit +-30 %). Their best
+estimates are +20 % (VIN1; +15 % with VIN2 pooled) and +3 %, so at 24 runs
+they fail with a probability of about 26 % and 5 % each time the draws
+change (they pass on this netlist: +24 %, -21 %). More runs alone cannot fix
+the first (8 % from its limit: about 800 runs); the hand estimate has to come
+closer first (the mirrors alone read 6-13 % above their Pelgrom figures:
+the kit's per-instance dW, dL, the series stacks, the self-cascode), then
+about 100 runs at tt.
+
 xschem: the block's own symbols are found by relative name, so open the
 schematics from this folder (`cd blocks/adder; xschem adder.sch` with the kit's
 xschemrc); the flow netlists them from here too.
