@@ -234,10 +234,10 @@ Beyond 20 % or near it, with the reason:
 
 | fault | corner | mirror row (each mirror alone; limit 0.5 %) | % |
 |---|---|---|---|
-| adder_xmn_small | mc_tt | mirror_sigma_p1 | 0.3324 |
-| adder_xmn_small | mc_tt | mirror_sigma_p2 | 0.3528 |
-| adder_xmn_small | mc_tt | mirror_sigma_n | 3.1688 |
-| adder_xmn_small | mc_tt | mirror_sigma_m78 | 0.4085 |
-| adder_xmn_small | mc_tt | mirror_sigma_m56 | 0.3946 |
+| adder_xmn_small | mc_tt | mirror_sigma_p1 | 0.3518 |
+| adder_xmn_small | mc_tt | mirror_sigma_p2 | 0.3453 |
+| adder_xmn_small | mc_tt | mirror_sigma_n | 3.0115 |
+| adder_xmn_small | mc_tt | mirror_sigma_m78 | 0.4335 |
+| adder_xmn_small | mc_tt | mirror_sigma_m56 | 0.4284 |
 
 The specification rows of the adder, all corners, are in blocks/adder/datasheet.md.
