@@ -206,53 +206,14 @@ echo \"iop \$&iop\" >> results.txt
 }
 
 # --- Monte Carlo of the gain (the issue's short fixed-seed run) ---------------------
-# One small-signal run per seed at VIN1 = VIN2 = VREF, nothing else: VIN1 drives
-# ac 1, VIN2 ac 1 at 90 degrees, so at 1 Hz Re(VOUT) is the gain of VIN1 and
-# Im(VOUT) that of VIN2 (as the adder's proc montecarlo, without its separate
-# operating point for the offset and the mirror ratios: on the extraction each
-# operating point costs 6-14 s of CPU, and the ac analysis solves its own).
-# Seeds 1..n (setseed, mc_source before every run), split over two ngspice
-# processes. Rows gain_err_mean/sigma_in1/in2 at corner mc_TAG.
-proc mc_gain {tag corner libs n} {
-    set h [expr {($n + 1)/2}]
-    set decks {}
-    foreach {a b} [list 0 $h $h $n] {
-        set body ".control
-let n = $a
-while n < $b
-  let seed = n + 1
-  setseed \$&seed
-  mc_source
-  ac lin 1 1 1
-  let g1 = real(v(vout))
-  let g2 = imag(v(vout))
-  echo \"\$&n v1 \$&g1\" >> mc.txt
-  echo \"\$&n v2 \$&g2\" >> mc.txt
-  let n = n + 1
-end
-echo \"done 1\" >> results.txt
-.endc"
-        set d [deck $corner $body mc $libs vin1_ac 1]
-        lappend decks [string map [list "V2 VIN2 0 $::vref" "V2 VIN2 0 $::vref ac 1 90"] $d]
-    }
-    set raw ""
-    foreach dir [run_parallel mc_[viewtag]$tag $decks] { append raw [readfile [file join $dir mc.txt]] }
-    foreach l [split [string trim $raw] \n] { lassign $l i key v; set V($i,$key) $v }
-    set g1 {}; set g2 {}
-    for {set i 0} {$i < $n} {incr i} {
-        if {![info exists V($i,v2)]} { die "$::blk Monte Carlo $tag: run $i incomplete" }
-        lappend g1 [expr {100.0*($V($i,v1)/$::k - 1.0)}]
-        lappend g2 [expr {100.0*($V($i,v2)/$::k - 1.0)}]
-    }
-    foreach nm {g1 g2} in {in1 in2} {
-        lassign [mean_sd [set $nm]] m sd
-        bench::row $::blk $::view gain_err_mean_$in mc_$tag [format %.4f $m] % "$n runs, fixed seeds 1..$n"
-        bench::row $::blk $::view gain_err_sigma_$in mc_$tag [format %.4f $sd] % "$n runs, fixed seeds 1..$n (kit mismatch of adder and reference)"
-    }
-    set f [open [file join $::build benches $::blk mc_gain_[viewtag]$tag.dat] w]
-    foreach a $g1 b $g2 { puts $f "$a $b" }
-    close $f
-}
+# The adder's proc montecarlo with 'gain': one small-signal run per seed at
+# VIN1 = VIN2 = VREF (VIN1 ac 1, VIN2 ac 1 at 90 degrees: Re and Im of VOUT at
+# 1 Hz are the two gains), no separate operating point. Seeds 1..n. 12 runs in
+# the short form: a 1-sigma estimate from n runs has a relative standard error
+# of about 1/sqrt(2(n-1)), 32 % at 6 runs (the first version of this bench),
+# 21 % at 12; the extraction's gain sigma sits near 0.27 % against 0.5, so at
+# 6 runs a CI run crossed the limit with a probability of about 1e-2 per row,
+# at 12 about 1e-4 (blocks/adder/README.md, Monte Carlo).
 
 # every figure of one view at one corner
 proc corner_benches {c} {
@@ -319,10 +280,10 @@ if {[file exists $ff]} {
 use_view pex $pexfile
 foreach c $su_corners { corner_benches $c }
 foreach c $su_corners { startup_at $c }
-mc_gain tt tt {mos_tt_mismatch res_typ_mismatch} [expr {$short ? 6 : 30}]
+montecarlo tt tt {mos_tt_mismatch res_typ_mismatch} [expr {$short ? 12 : 30}] gain
 if {!$short} {
-    mc_gain ss_m40_3v0 ss_m40_3v0 {mos_ss_mismatch res_wcs_mismatch} 12
-    mc_gain ff_125_3v6 ff_125_3v6 {mos_ff_mismatch res_bcs_mismatch} 12
+    montecarlo ss_m40_3v0 ss_m40_3v0 {mos_ss_mismatch res_wcs_mismatch} 16 gain
+    montecarlo ff_125_3v6 ff_125_3v6 {mos_ff_mismatch res_bcs_mismatch} 16 gain
 }
 set ::view schematic
 bench::write $out
