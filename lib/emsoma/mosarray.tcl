@@ -148,6 +148,18 @@ proc emsoma::net_rank {dev net devnets ns} {
 #                 by a plain one shares their common source. With uf odd, any
 #                 unit whose first column carries the previous unit's last net
 #                 (and width) shares that column instead of breaking.
+#   track_order LIST  the column tracks of every row, from the diffusion
+#                 downwards: these nets first, in this order ('-' leaves a
+#                 track empty: space between two nets that must not couple;
+#                 the ring follows the lowest drawn track, so a trailing '-'
+#                 changes nothing); a net a row does not have is skipped
+#                 there; the row's other column nets follow in their order of
+#                 first appearance (the default, track_order {}). What it
+#                 controls is which nets run side by side along a row (tracks
+#                 0.45 um apart) and which one lies next to the ring
+#                 (blocks/bias/layout.tcl: supply coupling).
+#   gtrack_order LIST  the same for the gate tracks, from the diffusion
+#                 upwards (the last one lies next to the ring).
 #   dstyle share|rail   share (default): a dummy shares the column of its
 #                 neighbour (as above); rail: a dummy is one gate of length
 #                 l/ns on its own diffusion, every terminal on the rail. LVS
@@ -168,8 +180,16 @@ proc emsoma::net_rank {dev net devnets ns} {
 #                 a net of its own: the kit's LVS leaves nBuLay unconnected, see
 #                 flow/common.tcl sim_to_cdl).
 proc emsoma::mosarray_check {gen p} {
-    set p [dict merge {bare 0 dstyle share iso 0 iso_net {} iso_sub VSS} $p]
+    set p [dict merge {bare 0 dstyle share iso 0 iso_net {} iso_sub VSS track_order {} gtrack_order {}} $p]
     dict with p {}
+    foreach key {track_order gtrack_order} {
+        set to [set $key]
+        foreach n $to {
+            if {$n ne "-" && ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $n]} { fail $gen usage "$key entry '$n' is neither a net name nor '-'" }
+        }
+        set named [lsearch -all -inline -exact -not $to -]
+        if {[llength $named] != [llength [lsort -unique $named]]} { fail $gen usage "$key '$to' names a net twice" }
+    }
     check_enum $gen bare $bare {0 1}
     check_enum $gen dstyle $dstyle {share rail}
     check_enum $gen iso $iso {0 1}
@@ -349,14 +369,24 @@ proc emsoma::mosarray {gen name p} {
         set yct0 [expr {$wr + [rule pcont_act_s] + [rule gate_act_s_extra]}]
         set yg0  [expr {$yct0 + $c + $vb}]
         set yc0  [expr {-$tw / 2.0}]
+        # column tracks from the diffusion down: track_order first ('-' an
+        # empty track), then the rest in order of first appearance
+        set tseq {}
+        foreach n $track_order { if {$n eq "-" || $n in $cnets} { lappend tseq $n } }
+        foreach n $cnets { if {$n ni $tseq} { lappend tseq $n } }
         set ctrk {}; set i 0
-        foreach n $cnets { dict set ctrk $n [expr {$yc0 - $i*$tp}]; incr i }
+        foreach n $tseq { if {$n ne "-"} { dict set ctrk $n [expr {$yc0 - $i*$tp}] }; incr i }
+        set ntrk [llength $tseq]
+        set gseq {}
+        foreach n $gtrack_order { if {$n eq "-" || $n in $gnets} { lappend gseq $n } }
+        foreach n $gnets { if {$n ni $gseq} { lappend gseq $n } }
         set gtrk {}; set i 0
-        foreach n $gnets { dict set gtrk $n [expr {$yg0 + $i*$tp}]; incr i }
-        set lo1 [expr {$yc0 - ([llength $cnets]-1)*$tp - $m1y}]
-        set lo2 [expr {$yc0 - ([llength $cnets]-1)*$tp - $tw/2.0}]
-        set hi1 [expr {$yg0 + ([llength $gnets]-1)*$tp + $m1y}]
-        set hi2 [expr {$yg0 + ([llength $gnets]-1)*$tp + $tw/2.0}]
+        foreach n $gseq { if {$n ne "-"} { dict set gtrk $n [expr {$yg0 + $i*$tp}] }; incr i }
+        set ngtrk [llength $gseq]
+        set lo1 [expr {$yc0 - ($ntrk-1)*$tp - $m1y}]
+        set lo2 [expr {$yc0 - ($ntrk-1)*$tp - $tw/2.0}]
+        set hi1 [expr {$yg0 + ($ngtrk-1)*$tp + $m1y}]
+        set hi2 [expr {$yg0 + ($ngtrk-1)*$tp + $tw/2.0}]
         if {$prevhi1 ne {}} {
             set yoff [expr {max($prevhi1 + [rule m1_s] - $lo1, $prevhi2 + [rule m2_s] - $lo2)}]
             set yoff [snap [expr {$yoff + [rule grid]}]]

@@ -80,3 +80,7 @@ expect_error mosarray   [dict merge $ma {bare 3}]                      usage    
 expect_error mosarray   [dict merge $ma {uf 2}]                        usage    flip
 expect_error mosarray   [dict merge $ma {rows {{{dev M1 d D1 g G s S flip x}}}}] usage x
 expect_ok    mosarray   [dict merge $ma {iso 1 iso_net NW dstyle rail bare 1}]
+# track orders (column tracks down from the diffusion, gate tracks up; '-' an empty track)
+expect_error mosarray   [dict merge $ma {track_order {D1 1X}}]         usage    1X
+expect_error mosarray   [dict merge $ma {gtrack_order {G - G}}]        usage    G
+expect_ok    mosarray   [dict merge $ma {track_order {S - D2 D1} gtrack_order {G -}}]
