@@ -10,7 +10,7 @@ fault f_top_missized_mf {
     cell   adder_top
     expect lvs
     in     bias
-    redraw {{[bias_unit MF PC A B]} {[bias_unit MF PC A B 4.0]}}
+    redraw {{[bias_unit MF DF A B]} {[bias_unit MF DF A B 4.0]}}
 }
 
 # Two nets shorted: the inputs VIN1 and VIN2 joined on Metal3 at the top pins.
@@ -59,8 +59,8 @@ fault f_top_startup_open {
     in     bias
     redraw {
         {[bias_unit MS1 PG Y A]} {[bias_unit MS1 A Y A]}
-        {ports {PG Y A VSS}]]} {ports {Y A VSS}]]}
-        {[list NS1 $ns1 R {PG PG Y Y A A VSS VSS}]} {[list NS1 $ns1 R {Y Y A A VSS VSS}]}
+        {ports {PG Y A A1 VSS}]]} {ports {Y A A1 VSS}]]}
+        {[list NS1 $ns1 R {A1 A1 PG PG Y Y A A VSS VSS}]} {[list NS1 $ns1 R {A1 A1 Y Y A A VSS VSS}]}
     }
 }
 
@@ -69,7 +69,7 @@ fault f_top_no_ring {
     cell   adder_top
     expect gates_outside_ring_p
     in     bias
-    redraw {{dummies 1 ring 1 rail VSS bulk VSS ports {PC A B VSS}} {dummies 1 ring 0 rail VSS bulk VSS ports {PC A B VSS}}}
+    redraw {{dummies 1 ring 1 rail VSS bulk VSS ports {DF A B VSS}} {dummies 1 ring 0 rail VSS bulk VSS ports {DF A B VSS}}}
 }
 
 # Dummies removed: the reference's K = 8 pair array drawn without dummies.
@@ -77,5 +77,5 @@ fault f_top_no_dummy {
     cell   adder_top
     expect dummies_missing_mos
     in     bias
-    redraw {{dummies 1 ring 1 rail VSS bulk VSS ports {A B PG S2 Y VSS}} {dummies 0 ring 1 rail VSS bulk VSS ports {A B PG S2 Y VSS}}}
+    redraw {{dummies 1 ring 1 rail VSS bulk VSS ports {A B D2 S2 VSS}} {dummies 0 ring 1 rail VSS bulk VSS ports {A B D2 S2 VSS}}}
 }

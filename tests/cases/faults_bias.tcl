@@ -8,8 +8,8 @@ fault f_bias_startup_open {
     expect startup_time
     redraw {
         {[bias_unit MS1 PG Y A]} {[bias_unit MS1 A Y A]}
-        {ports {PG Y A VSS}]]} {ports {Y A VSS}]]}
-        {[list NS1 $ns1 R {PG PG Y Y A A VSS VSS}]} {[list NS1 $ns1 R {Y Y A A VSS VSS}]}
+        {ports {PG Y A A1 VSS}]]} {ports {Y A A1 VSS}]]}
+        {[list NS1 $ns1 R {A1 A1 PG PG Y Y A A VSS VSS}]} {[list NS1 $ns1 R {A1 A1 Y Y A A VSS VSS}]}
     }
 }
 
