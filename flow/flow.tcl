@@ -111,6 +111,11 @@ proc cmd_units {} {
                 }
             }
         }
+        # schematics of other blocks the bench script reads itself ([file join $::top blocks B X.sch]:
+        # the bias bench's load, the adder's nbs)
+        foreach {- ob os} [regexp -all -inline {file join \$::top blocks (\w+) (\w+\.sch)} [readfile $b]] {
+            if {$ob ne $blk} { lappend extra {*}[glob -nocomplain $::top/blocks/$ob/$os] }
+        }
         set extra [lsort -unique $extra]
         append mk "$res: $b [join [glob -nocomplain [file dirname $b]/*.sch [file dirname $b]/*.spice]] [join $extra] \$(PEX_NETLISTS) \$(FLOW_DIR)/bench.tcl \$(BUILD)/bench-mode\n\t\$(FLOW) bench $blk\n"
     }

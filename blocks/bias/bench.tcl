@@ -8,6 +8,9 @@
 #                 supply current, start-up branch current at the five flow corners
 #   line        : IOUT over VDD 3.0..3.6 V (line_reg, %/V); AC from VDD to IOUT
 #                 (psrr_dc at 10 Hz, psrr_100k at 100 kHz, dB re 100 %/V)
+#   ripple      : IOUT's ripple at 10 kHz per volt of VDD ripple into the
+#                 adder's own IBIAS termination (iout_ripple_10k, nA/V): the
+#                 figure the top's supply rejection budgets (spec.yaml)
 #   compliance  : IOUT into a swept voltage: highest V(IOUT) still within 1 % of
 #                 IOUT at 0.7 V (compliance_vmax)
 #   start-up    : VDD from 0 in 1 us (fast) and in 1 ms (slow), slow (ss, res_wcs,
@@ -71,9 +74,11 @@ proc dut {net vddline {load diode}} {
     }
     return $d
 }
-# start-up branch current: the PG-mirror chain MS4A..D plus the injector MS1
-set isu_save "save all @n.xdut.xms4d.nsg13_hv_pmos\[ids\] @n.xdut.xms1.nsg13_hv_nmos\[ids\]"
-set isu_expr "abs(@n.xdut.xms4d.nsg13_hv_pmos\[ids\]) + abs(@n.xdut.xms1.nsg13_hv_nmos\[ids\])"
+# start-up branch current: the sensor MSL (through its diode chain MSDA..D),
+# the mirror chain MS4A..D and the injector MS1
+set isu_save "save all @n.xdut.xms4d.nsg13_hv_pmos\[ids\] @n.xdut.xmsdd.nsg13_hv_pmos\[ids\] @n.xdut.xms1.nsg13_hv_nmos\[ids\]"
+set isu_expr "abs(@n.xdut.xms4d.nsg13_hv_pmos\[ids\]) + abs(@n.xdut.xmsdd.nsg13_hv_pmos\[ids\]) + abs(@n.xdut.xms1.nsg13_hv_nmos\[ids\])"
+set isu4_expr "abs(@n.xdut.xms4d.nsg13_hv_pmos\[ids\])"
 
 set moscorners {mos_tt mos_ss mos_ff mos_sf mos_fs}
 set rescorners {res_typ res_bcs res_wcs}
@@ -105,7 +110,7 @@ proc tsweep_read {unit mos res} {
 # ---------------------------------------------------------------- flow corners
 # IOUT, supply current, start-up branch current, line regulation, PSRR
 proc corner_op {unit net corner} {
-    global isu_save isu_expr
+    global isu_save isu_expr isu4_expr
     set c [dict get $bench::corners $corner]
     set v [dict get $c vdd]
     set d "* bias $unit: operating point, line, PSRR at $corner\n"
@@ -114,8 +119,8 @@ proc corner_op {unit net corner} {
     # the start-up branch current is read from device internals by name: on
     # the schematic only (the extraction renames the devices)
     if {$::view eq "schematic"} {
-        append d ".control\n$isu_save\nop\nlet isu = $isu_expr\nlet idd = -i(vdd)\n"
-        append d "echo \"iout \$&i(vm)\" > results.txt\necho \"idd \$&idd\" >> results.txt\necho \"isu \$&isu\" >> results.txt\n"
+        append d ".control\n$isu_save\nop\nlet isu = $isu_expr\nlet isu4 = $isu4_expr\nlet idd = -i(vdd)\n"
+        append d "echo \"iout \$&i(vm)\" > results.txt\necho \"idd \$&idd\" >> results.txt\necho \"isu \$&isu\" >> results.txt\necho \"isu4 \$&isu4\" >> results.txt\n"
     } else {
         append d ".control\nop\nlet idd = -i(vdd)\n"
         append d "echo \"iout \$&i(vm)\" > results.txt\necho \"idd \$&idd\" >> results.txt\n"
@@ -148,6 +153,23 @@ proc compliance {unit net corner} {
         set vmax $vv
     }
     return [list $i07 $vmax]
+}
+
+# IOUT's ripple at 10 kHz into the adder's own IBIAS termination: ten nbs
+# self-cascoded diodes and the gates of its two nbs mirrors (XNR, XNV, whose
+# drains sit on PMOS diodes that follow VDD: here on VDD), as in
+# blocks/adder/adder.sch; nbs from its schematic (blocks/adder/nbs.sch)
+set nbsnet [dict get [xschem_netlist [file join $::top blocks adder nbs.sch]] sim]
+proc ripple10k {unit net corner} {
+    set c [dict get $bench::corners $corner]
+    set d "* bias $unit: IOUT ripple at 10 kHz into the adder's IBIAS termination at $corner\n"
+    append d [libs [dict get $c mos] [dict get $c res] [dict get $c temp]]
+    append d ".include $net\n.include $::nbsnet\nVdd vdd 0 dc [dict get $c vdd] ac 1\nXDUT vdd 0 iout bias\nVm iout ib 0\n"
+    for {set k 0} {$k < 10} {incr k} { append d "XIB$k ib ib 0 nbs\n" }
+    append d "XNR vdd ib 0 nbs\nXNV vdd ib 0 nbs\n"
+    append d ".control\nop\necho \"vib \$&v(ib)\" > results.txt\nac lin 1 1e4 1e4\nlet r = mag(i(vm))\nlet re = real(i(vm))\nlet im = imag(i(vm))\n"
+    append d "echo \"r \$&r\" >> results.txt\necho \"re \$&re\" >> results.txt\necho \"im \$&im\" >> results.txt\n.endc\n.end\n"
+    return [bench::run bias ${unit}_rip_$corner $d]
 }
 
 # wrdata file -> flat list {x y x y ...} (first vector)
@@ -381,7 +403,8 @@ proc measure {unit net} {
         bench::row $unit $::view iout $corner [format %.3f [expr {$io*1e9}]] nA
         bench::row $unit $::view idd $corner [format %.4f [expr {[dict get $r idd]*1e6}]] uA "whole block incl. IOUT"
         if {[dict exists $r isu]} {
-            bench::row $unit $::view startup_branch_current $corner [format %.4f [expr {[dict get $r isu]*1e9}]] nA "MS4A-D chain + MS1, settled"
+            bench::row $unit $::view startup_branch_current $corner [format %.4f [expr {[dict get $r isu]*1e9}]] nA "MSL (MSDA-D), MS4A-D and MS1, settled"
+            bench::row $unit $::view startup_pullup_current $corner [format %.4f [expr {[dict get $r isu4]*1e9}]] nA "MS4A-D alone (the pull-up on Y)"
         }
         set lr [expr {100.0 * ([dict get $r i36] - [dict get $r i30]) / [dict get $r i33] / 0.6}]
         bench::row $unit $::view line_reg $corner [format %.4f $lr] %/V "IOUT 3.0 -> 3.6 V"
@@ -396,6 +419,13 @@ proc measure {unit net} {
         bench::row $unit $::view dc_sweep_iout_min $corner [format %.3f [expr {$dmin*1e9}]] nA "DC sweep of VDD from 0; lowest IOUT over 3.0-3.6 V"
     }
 
+    if {$full} {
+        foreach corner {tt ss_m40_3v0 ff_125_3v6} {
+            set r [ripple10k $unit $net $corner]
+            bench::row $unit $::view iout_ripple_10k $corner [format %.3f [expr {[dict get $r r]*1e9}]] nA/V \
+                "[format %.2f [expr {[dict get $r re]*1e9}]][format %+.2f [expr {[dict get $r im]*1e9}]]j nA/V, IBIAS at [format %.3f [dict get $r vib]] V"
+        }
+    }
     if {$::view eq "schematic"} { run_loop $unit $net }
 
     if {$full} {
