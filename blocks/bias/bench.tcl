@@ -269,7 +269,12 @@ proc loopgain {unit net corner} {
     append d "meas ac fu when mag=0 fall=1\nmeas ac phu find ph when mag=0 fall=1\nmeas ac g0 find mag at=10\n"
     append d "echo \"fu \$&fu\" > results.txt\necho \"phu \$&phu\" >> results.txt\necho \"g0 \$&g0\" >> results.txt\n.endc\n.end\n"
     set r [bench::run bias ${unit}_loop_$corner $d]
-    return [list [expr {180.0 + [dict get $r phu]}] [dict get $r fu] [dict get $r g0]]
+    # cph is continuous from 10 Hz: a loop whose phase rises (the planted fault
+    # without MCC reads +215 deg at unity gain) needs it wrapped to -180..180
+    # before the margin is read (+215 is -145: 35 deg of margin, not 395)
+    set ph [dict get $r phu]
+    set ph [expr {$ph - 360.0 * round($ph / 360.0)}]
+    return [list [expr {180.0 + $ph}] [dict get $r fu] [dict get $r g0]]
 }
 proc run_loop {unit net} {
     foreach corner {tt ss_m40_3v0 ff_125_3v6} {
