@@ -155,3 +155,22 @@ kit ihp-sg13g2 0.3.0). Each line says what we saw and where the flow handles it.
   instance's own node (PATH/NET in ngspice). The converters' C and D moved
   from the one to the other with the adder's floorplan: the adder bench finds
   devices by either name (pexdev::canon).
+- *HV NMOS impact ionisation (PSP iavl) sets the DC supply sensitivity at ff,
+  125 C*: the bias reference's follower MF (10u/2u, 199 nA, Vds 2.7 V) showed
+  iavl 0.59 nA with a Vds derivative of about 2 nA/V, and M2 (160u/4u, drain on
+  a node that follows VDD) 13.5 nA/V of the reference's 16 nA/V line
+  sensitivity there; NMOS cascodes that leave the drain-side device about
+  2 V cut it 5x (blocks/bias, analysis/BIAS-REPORT.md section 7). A PMOS
+  output there (MOP, 8u/10u, 320 nA, Vsd 3.0 V) showed iavl 78 pA.
+- *ngspice cph in loop-gain benches*: the continuous phase can read +215 deg
+  at unity gain where -145 deg is meant (bias loop without MCC): wrap it to
+  -180..180 before reading the margin (blocks/bias/bench.tcl loopgain).
+- *adder_top schematic operating point at ss, -40 C*: without
+  `.option rshunt=1e12` (the adder bench's option) an AC deck's op ran over
+  14 CPU minutes without finishing; with it about a minute.
+- *Magic hierarchical extraction near a PMOS array's edge*: the core cell is
+  extracted with only its own n-well, so metal near its edge gets substrate
+  capacitance that the ring cell's n-well covers in the real layout (bias_pa:
+  PG and PC to substrate 3.0 and 3.5 fF hierarchical, 2.2 and 2.4 fF with the
+  cell flattened before extraction). The flow keeps the hierarchical figure
+  (pessimistic for nets that follow VDD, optimistic for the others there).
