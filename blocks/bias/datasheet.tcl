@@ -18,7 +18,7 @@ proc iout_at {corner} {
 ds::begin bias "bias: 500 nA current reference with start-up (beta multiplier, temperature compensated)"
 ds::para {
 **Pins** (subcircuit order): `VDD` (3.0-3.6 V), `VSS` (0 V, p-substrate), `IOUT`: sources
-500 nA from a PMOS output (MOP, MOC) into a load to VSS. It is meant for the adder's
+500 nA from a cascoded PMOS output (MOP, MOC under MCO) into a load to VSS. It is meant for the adder's
 `IBIAS` pin, which terminates it in an NMOS diode (0.5-0.9 V); every figure below is
 measured with that load (a diode-connected sg13_hv_nmos 10u/4u, bench only).
 **Output compliance**: IOUT stays within 1 % of its value at 0.7 V from 0 V up to the
@@ -34,13 +34,19 @@ follower MF, whose source is M1's gate B: R2 from B to VSS then carries Vgs(M1)/
 a current that falls with temperature (CTAT), taken by the PMOS diode MPC.
 IOUT = 2 I(R1) + I(R2) (MOP: 2 units of MP2, MOC: 3 units of MPC): about 40 % PTAT
 and 55 % CTAT, which cancels the PTAT's rise. MCC (a gate capacitor on A) compensates
-the M1-MF loop. R1 = 20 and R2 = 72 straight rppd segments of 0.5 um x 50 um.
-**Start-up**: MS4A-D (four 0.3u/10u PMOS in series, gates on PG) mirror a small part of
-I(M2); MS5 mirrors I(M1). Their node Y is high while I(M2)/I(M1) is above about 2.5 (4 by W/L), which in
-weak inversion means below about half the final current, and MS1 then draws current
-from PG into A. Running, Y sits at about 15 mV: the start-up branch draws only MS4's
-3 nA (row `startup_branch_current`). MCP (12 fingers 2u/4u) couples Y to VDD at power-up;
-MCB (8u/10u) from B to VDD feeds supply ripple forward into the core (PSRR at 10 and 100 kHz).
+the M1-MF loop. R1 = 20 and R2 = 70 straight rppd segments of 0.5 um x 50 um.
+**Supply rejection**: no large NMOS drain on a node that follows VDD. The cascodes MC2 and
+MCF (gates on A1, one Vgs above A through the diode MX in MP1's branch) keep M2's and MF's
+drains off the PMOS diodes' gates PG and PC; the output cascode MCO (gate VB, two PMOS
+diodes below VDD fed by MBN) makes the outputs' drains follow VDD. Nothing cancels
+anything: the row `iout_ripple_10k` (ripple into the adder's own IBIAS termination) is a few
+tenths of a nA/V on the schematic and about 2 nA/V on the extraction, whose share is the
+layout's wiring between the two kinds of node (kept apart by design: blocks/bias/README.md).
+**Start-up**: MSL (a copy of M2: gate B, source S2) drives the diode chain MSDA-D, mirrored
+onto Y by MS4A-D; MS5 (a copy of M1) pulls Y down. Y is high while I(M2)/I(M1) is near K
+(the core off), and MS1 then draws current from PG into A. Running, Y sits at about 20 mV:
+the start-up draws MSL's and MS4's few nA (row `startup_branch_current`). MCP (12 fingers
+2u/4u) couples Y to VDD at power-up.
 }
 ds::para {
 **Limits of this design** (measured, see the rows): the brief's +-15 % holds at every
@@ -48,11 +54,10 @@ flow corner, at every MOS corner with typical rppd over -40..125 C and 3.0-3.6 V
 most mixed corners; where an extreme rppd corner meets the extreme NMOS corner of the
 same sign (mos_ss/res_bcs, mos_ff/res_wcs) the worst case is about 16.5 % (row
 `iout_dev_sweep_rescorner`, limit 17.5 % with the engineering reason in spec.yaml): no
-V/R reference rejects the rppd sheet corner without trimming. After a disturbance that
-forces the core's node B to VSS while A stays high, the core can sit for a long time
-at a CTAT-only current (about 50 nA) until leakage restarts it: the start-up watches
-the PTAT branch only. Power-up (fast and 1 ms), the DC sweep and the zero-current
-state all start within the limits.
+V/R reference rejects the rppd sheet corner without trimming. Power-up (fast and 1 ms),
+the DC sweep and the zero-current state all start within the limits; the start-up now
+watches B and S2 directly (MSL), so by hand it also sees the CTAT-only state the previous
+sensor missed (that state was not reproduced on a bench: analysis/BIAS-REPORT.md, section 5).
 }
 ds::spec_table [file join $::top blocks bias spec.yaml]
 
