@@ -46,11 +46,12 @@ one by +23/-17 % (1/R^2).
   comparable to the devices' threshold mismatch (sigma(dVt) about 0.78 mV for M1, i.e.
   1.5 % of the PTAT current at K = 8; it would double at K = 3).
 - **Branch currents**: I(R1) about 100 nA in each core branch, I(R2) about 260 nA, output 2 x I(R1) + I(R2) = 500 nA:
-  block supply about 2 x 100 + 260 + 500 = 960 nA plus a few nA of start-up, inside the 1.0-1.1 uA budget.
+  block supply about 2 x 100 + 260 + 500 = 960 nA plus a few nA of start-up and of the output cascode's bias
+  (section 6), inside the 1.0-1.1 uA budget.
   The PTAT current is mirrored up 2x into IOUT; the CTAT branch 1:1.
 - **Sizes**: M1 20u/4u (2 fingers), M2 160u/4u (16 fingers), MF 10u/2u,
-  PMOS unit 4u/10u (MP1, MP2 one unit; MOP two; MPC, MOC three); R1 = 20 and R2 = 72 rppd segments
-  of 0.50u x 50u (25.5 kohm each at 27 C): R1 = 511 kohm, R2 = 1.84 Mohm.
+  PMOS unit 4u/10u (MP1, MP2 one unit; MOP two; MPC, MOC three), one 4 um finger each; R1 = 20 and R2 = 70 rppd segments
+  of 0.50u x 50u (25.5 kohm each at 27 C): R1 = 511 kohm, R2 = 1.79 Mohm.
 
 ### The hand result at tt, 27 C
 
@@ -60,10 +61,10 @@ one by +23/-17 % (1/R^2).
 | Ispec per square | 1201 nA | - |
 | ic1 of M1 | 0.018 | - |
 | I(R1), weak-inversion limit Ut ln K / R1 | 105.3 nA | - |
-| I(R1), EKV (moderate inversion correction) | 109.8 nA | - |
-| I(R2) = Vgs1 / R2 | 269.9 nA | - |
-| IOUT = 2.0 I(R1) + 1.0 I(R2) | 489.6 nA | 494.938 nA |
-| hand vs simulation | - | 1.092 % |
+| I(R1), EKV (moderate inversion correction; R1 also carries MSL's 0.75 % share of I(M2), section 5) | 109.0 nA | - |
+| I(R2) = Vgs1 / R2 | 277.5 nA | - |
+| IOUT = 2.0 I(R1) + 1.0 I(R2) | 495.5 nA | 495.306 nA |
+| hand vs simulation | - | -0.036 % |
 
 ## 3. Compensation: where R1 and R2 go
 
@@ -74,8 +75,8 @@ output's temperature slope vanishes (R's own tempco common to both, ignored here
 
 From the kit's M1 at 100 nA: b = 1.281 mV/K, V0 = 0.878 V (extrapolated to 0 K);
 a = 179.2 uV/K. Hence R2 = kc V0 / 500 nA = 1.76 Mohm and R1 = kp a R2 / (kc b) = 491 kohm
-(first order, weak inversion). The schematic has R1 = 511 kohm, R2 = 1.84 Mohm: the moderate-inversion
-correction raises I(R1) by 4 %, and the final values were set in simulation (blocks/bias/bench.tcl,
+(first order, weak inversion). The schematic has R1 = 511 kohm, R2 = 1.79 Mohm: the moderate-inversion
+correction raises I(R1) by 3 %, and the final values were set in simulation (blocks/bias/bench.tcl,
 a grid over R1, R2) for the smallest worst case over the whole temperature x corner x supply sweep, not for
 zero slope at tt: the CTAT share also carries the NMOS threshold corner (below), so a little less of it than
 zero-slope needs trades temperature drift against corner spread.
@@ -87,29 +88,29 @@ effects, see line regulation in the datasheet), per MOS/rppd corner pair over -4
 
 | MOS | rppd | IOUT min (nA) | IOUT max (nA) | worst deviation from 500 nA (hand) | simulated worst (bench) |
 |---|---|---|---|---|---|
-| mos_tt | res_typ | 476.2 | 489.6 | 4.8 % | 2.724 % |
-| mos_tt | res_bcs | 532.2 | 546.5 | 9.3 % | 11.433 % |
-| mos_tt | res_wcs | 430.7 | 443.2 | 13.9 % | 11.932 % |
-| mos_ss | res_typ | 499.9 | 514.1 | 2.8 % | 4.259 % |
-| mos_ss | res_bcs | 558.5 | 573.6 | 14.7 % | 16.543 % |
-| mos_ss | res_wcs | 452.2 | 465.6 | 9.6 % | 7.54 % |
-| mos_ff | res_typ | 451.3 | 463.9 | 9.7 % | 7.806 % |
-| mos_ff | res_bcs | 504.4 | 518.0 | 3.6 % | 6.08 % |
-| mos_ff | res_wcs | 408.0 | 419.9 | 18.4 % | 16.548 % |
-| mos_sf | res_typ | 488.0 | 501.8 | 2.4 % | 2.074 % |
-| mos_sf | res_bcs | 545.3 | 560.0 | 12.0 % | 14.117 % |
-| mos_sf | res_wcs | 441.4 | 454.4 | 11.7 % | 9.693 % |
-| mos_fs | res_typ | 463.7 | 476.7 | 7.3 % | 5.323 % |
-| mos_fs | res_bcs | 518.2 | 532.2 | 6.4 % | 8.603 % |
-| mos_fs | res_wcs | 419.3 | 431.5 | 16.1 % | 14.293 % |
+| mos_tt | res_typ | 479.6 | 496.0 | 4.1 % | 2.344 % |
+| mos_tt | res_bcs | 536.1 | 553.5 | 10.7 % | 10.766 % |
+| mos_tt | res_wcs | 433.7 | 449.1 | 13.3 % | 11.854 % |
+| mos_ss | res_typ | 504.0 | 521.3 | 4.3 % | 4.032 % |
+| mos_ss | res_bcs | 563.1 | 581.6 | 16.3 % | 16.272 % |
+| mos_ss | res_wcs | 455.8 | 472.1 | 8.8 % | 7.522 % |
+| mos_ff | res_typ | 454.0 | 469.4 | 9.2 % | 7.386 % |
+| mos_ff | res_bcs | 507.5 | 523.9 | 4.8 % | 4.987 % |
+| mos_ff | res_wcs | 410.4 | 425.0 | 17.9 % | 16.429 % |
+| mos_sf | res_typ | 491.8 | 508.6 | 1.7 % | 1.555 % |
+| mos_sf | res_bcs | 549.6 | 567.5 | 13.5 % | 13.515 % |
+| mos_sf | res_wcs | 444.7 | 460.6 | 11.1 % | 9.691 % |
+| mos_fs | res_typ | 466.8 | 482.7 | 6.6 % | 4.873 % |
+| mos_fs | res_bcs | 521.7 | 538.7 | 7.7 % | 7.86 % |
+| mos_fs | res_wcs | 422.0 | 437.0 | 15.6 % | 14.149 % |
 
 Where the spread comes from (hand): the rppd corner moves every V/R current by +11/-9 %;
 the NMOS corner moves Vgs1 by +44 mV (ss) / -46 mV (ff), i.e. the CTAT share
-(about 55 % of IOUT) by +8.9 / -9.4 %, IOUT by about
-+4.9 / -5.2 %; the PTAT share does not see it. Temperature leaves a residual
+(about 56 % of IOUT) by +8.9 / -9.4 %, IOUT by about
++5.0 / -5.3 %; the PTAT share does not see it. Temperature leaves a residual
 bow of 2-3 %. The worst pairs are (ss, res_bcs) and (ff, res_wcs), where the two independent process
 corners add: **+-15 % is not reachable over the full cross product of MOS and rppd corners** with a V/R
-reference and no trimming (hand worst 18.4 %). Any CTAT voltage made of MOS devices carries the
+reference and no trimming (hand worst 17.9 %). Any CTAT voltage made of MOS devices carries the
 threshold corner (its temperature slope is the threshold's), and any current made by a voltage over rppd
 carries the sheet corner. Where the two process corners are not both extreme, +-15 % holds with margin;
 the flow's corners pair ss with res_wcs and ff with res_bcs, where they partly cancel.
@@ -120,60 +121,148 @@ Zero current is a DC solution of any self-biased loop. At very small currents th
 I(M2)/I(M1) = K exp(-I R1/Ut) -> K = 8 (> 1), so the zero state is unstable in principle, but it
 grows at a rate set by leakage (fA at -40 C): without help the reference would take seconds to start.
 
-The start-up compares the two currents of the core: MS4A-D (four 0.3u/10u PMOS in series, gates on PG)
-carry r4 = (0.3/40)/(4/10) = 0.0187 of I(MP2) = I(M2) by their W/L; MS5 (gates on B) carries r5 = 0.075 of I(M1).
-Their common drain Y is high while r4 I(M2) > r5 I(M1), i.e. while I(M2)/I(M1) > rho = r5/r4;
+The start-up compares copies of the core's two currents. MSL (1.2u/4u) has M2's gate and source (B, S2): it
+carries sig = S(MSL)/S(M2) = 0.0075 of I(M2), into the PMOS diode chain MSDA-D; MS4A-D mirror it onto Y with the
+width ratio rz = 6.67 (both chains four l = 10u devices in series), so the pull-up on Y is r4 = rz sig =
+0.0500 of I(M2). MS5 (gate B, source VSS: a copy of M1) pulls Y down with r5 = 0.075 of I(M1).
+Y is high while r4 I(M2) > r5 I(M1), i.e. while I(M2)/I(M1) > rho = r5/r4;
 Y high turns on MS1, which draws current from PG (so all PMOS conduct) into A (so MF lifts B). Since
 I(M2)/I(M1) = K exp(-V(R1)/Ut) in weak inversion, Y falls when V(R1) > Ut ln(K/rho), i.e. at
 I/I_final = ln(K/rho)/ln K of the final current: a level set by the same ratio law as the core, not by thresholds.
-By W/L, rho = 4.0 (hand-off at 0.33 of the final current). MS4's long stack runs deeper in weak
-inversion than MP2, so its real share is larger: the simulated settled MS4 current 3.2521 nA gives
-r4 = 0.0296, rho = 2.5, hand-off at 0.55 of the final current and a margin of 2.5 in current
-holding Y low in operation. Once running the start-up draws only MS4's current (hand r4 x I(MP2) = 2.1 nA
-by W/L; simulated 3.2521 nA); MS1 is off (Y at about 15 mV).
+By W/L, rho = 1.5 (hand-off at 0.81 of the final current). The narrow (0.3 um) diode chain
+and the wider mirror do not follow W/L exactly: the simulated settled MS4 current 2.369 nA gives
+rho = 3.5 and a margin of 3.5 in current holding Y low in operation. Once running the start-up draws
+MSL's and MS4's currents (hand 0.8 + 5.4 nA by W/L; simulated, with MS1's off current:
+3.0137 nA); MS1 is off (Y at about 20 mV).
 
-**The zero-current state.** With the core off, R2 holds B at VSS, MS5 is off, and MS4 and MS5 carry
-only their off currents. These follow the same ratio law at zero current: M2's off current is K times
-M1's, so MS4's is K/rho = 3.2 times MS5's and Y rises. The zero-current state is therefore not a
-DC solution: the bench's DC sweep of VDD from 0 V finds the running state at every corner, and from
-A = B = 0 V (ngspice .ic: the DC point with the core off, then released) the core starts in
-4.098 us (ss, -40 C) to 12.053 us (ff, -40 C). At power-up MCP (a 4u/4u PMOS gate capacitor from Y
-to VDD) lifts Y with VDD, so the start does not wait for leakage (at -40 C off currents are fA).
+Why MSL, and not the PG mirror of the previous design: the cascode MC2 (section 6) stands between M2 and PG.
+The old sensor mirrored I(MP2), which in the zero-current state is the leakage that reaches PG, and that
+was M2's (W/L 40) until the cascode: with a 1 um cascode whose gate A1 is also at 0 V, PG's leakage is the
+cascode's, two orders smaller, and the zero-current state became a stable DC solution (measured with the
+cascode alone: a DC sweep of VDD from 0 stayed at zero current at fs, 27 C, and the zero-current start did not
+leave it at ff, 125 C). MSL reads M2's ratio law at B and S2 directly, whatever the cascode does.
 
-**Residual risk (measured, left alone).** The start-up watches the PTAT branch only. If B is forced to
-VSS while A is held high (a bench switch did this: tt, 27 C), the released core collapses to a state
-where MF still conducts (A held by MCC, B about 0.1 V) and M1, M2 are off: IOUT about 50 nA, CTAT
-only, which the start-up does not see; it leaves it at leakage rate. No supply ramp, DC sweep or
-zero-current start reaches it. A sensor on PC as well would close it at the cost of more settled
-start-up current; not done.
+**The zero-current state.** With the core off, R2 holds B at VSS and R1 holds S2 at VSS: MSL and MS5 are two
+NMOS at Vgs = 0 whose off currents scale with W/L, MSL's mirrored by rz, so the pull-up is
+rz S(MSL)/S(MS5) = K/rho = 5.3 (W/L; 2.3 with the simulated rho) times the
+pull-down and Y rises. The zero-current state is therefore not a DC solution: the bench's DC sweep of VDD
+from 0 V finds the running state at every corner, and from A = B = 0 V (ngspice .ic: the DC point with the core
+off, then released) the core starts in 8.941 us (ss, -40 C) to 22.394 us (ff, -40 C).
+Under mismatch (100 runs of the kit's mismatch sections, tt, run by hand with the zero-current state
+forced): Y at least 2.17 V in the zero-current state, at most 22 mV in operation.
+At power-up MCP (a PMOS gate capacitor from Y to VDD, 12 fingers 2u/4u) lifts Y with VDD, so the start does
+not wait for leakage (at -40 C off currents are fA). MS1 is a source follower into A: A rises at most to
+Y - Vth(MS1); MCP must outweigh the layout's capacitance on Y (about 50 fF: with 2 fingers the first
+layout's Y only reached 0.57 VDD at ss, -40 C and the extracted core stayed off for milliseconds).
 
-## 6. Follower loop
+**Residual risk.** The previous sensor watched I(MP2) only, so a state with M1 and M2 off but MF conducting
+(B about 0.1 V, reached once with a bench switch) went unseen. MSL sees B and S2 directly: with B up and
+I(M2) near zero it reads the ratio K against MS5 and Y rises. A switch bench run by hand (A held at 1.2 V
+and at 2.0 V, B at 0 V for 50 us, then released; tt) recovered within 50 us with both the previous and this
+design, so the state itself was not reproduced here.
+
+## 6. Cascodes, level shift and output cascode: the operating point by hand
+
+Supply rejection (section 7) asks that no large NMOS drain sit on a node that follows VDD, and that the
+output's drain not be the node the supply moves. Three changes do that at no extra branch current but
+MBN's few nA:
+
+- **MC2, MCF** (1u/2u NMOS cascodes): M2's drain is D2 and MF's is DF, below the cascodes; PG and PC see only
+  the cascodes' 1 um drains. Their gates need a node that does not follow VDD and lies above A:
+- **MX** (1u/10u, diode-connected, in series with MP1): A1 = A + Vgs(MX) carries MP1's current, so it costs
+  nothing; the cascodes then leave M2 and MF a few hundred mV. Narrow and long, so that A1 is high at the hot
+  fast corner, where the cascodes' impact ionisation sets the DC line sensitivity.
+- **MCO** (2u/1u PMOS): MOP and MOC drain into X, and MCO carries their sum to IOUT; its gate VB = VDD -
+  Vsg(MB1) - Vsg(MB2) follows VDD, so X does too, and the outputs' own Vsd, their output conductance and their
+  gate-drain capacitance no longer see the supply. MBN (1u/4u, gate B: a copy of M1) sets the stack's
+  current, 5.4 nA at tt.
+
+Node voltages by hand (single devices of the kit on copies of these voltages, the currents from sections 2-4):
+
+| corner | VDD | B | A | A1 | PG | PC | D2 | DF | VB | X | MP1 Vsd | MC2 Vds | MCF Vds | M2 Vds | MF Vds | MOP Vsd |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.3 | 0.50 | 1.19 | 2.22 | 2.53 | 2.54 | 1.29 | 1.25 | 1.69 | 2.69 | 1.08 | 1.23 | 1.29 | 1.24 | 0.75 | 0.61 |
+| ss_m40_3v0 | 3.0 | 0.61 | 1.44 | 2.59 | 2.13 | 2.12 | 1.53 | 1.47 | 1.12 | 2.28 | 0.41 | 0.61 | 0.64 | 1.48 | 0.87 | 0.72 |
+| ff_125_3v6 | 3.6 | 0.33 | 0.82 | 1.68 | 2.95 | 3.04 | 0.94 | 0.92 | 2.38 | 3.16 | 1.92 | 2.01 | 2.11 | 0.87 | 0.59 | 0.44 |
+
+Every device keeps at least 0.4 V where weak-inversion saturation needs about 4 Ut (0.1 V at 27 C); the tightest
+is MP1 at ss, -40 C, 3.0 V (A1 sits one NMOS Vgs above A, and both Vgs are largest there). The output stays
+within 1 % up to the compliance row's figure: MCO leaves saturation only near X.
+
+## 7. Supply rejection
+
+A node that follows VDD (the PMOS diodes' gates PG and PC, and X, VB, Z) and a node that follows VSS (A, A1,
+B, S2, D2, DF, and IOUT, which the adder's diodes hold at about 0.72 V) differ by the supply ripple, so any
+capacitance C between them carries j w C per volt of ripple, and any device conductance g between them
+carries g. Where that current lands decides what IOUT does with it. Gains from a current injected into a
+node to IOUT, by hand (weak inversion; a = 1/(1 + ln K) = 0.325 is the share of a change of I(M1) that M2
+follows through R1, gm1 R2 = 5.5 at tt):
+
+| into | gain to IOUT (tt) | why |
+|---|---|---|
+| A or A1 | +1.23 | (2 a + 1/(gm1 R2)) / (1 - a): the PTAT loop, then MOP (2x) and the CTAT share |
+| PG (or D2) | -3.23 | -(2 + gain(A)): MP2's diode, mirrored 2x by MOP and 1x by MP1 into the core |
+| PC (or DF), B | -1 | MPC's diode mirrored 1x by MOC; a current into B is taken from MF |
+| S2 | -2.17 | -(2 + 1/(gm1 R2))/(1 + sig) |
+| IOUT, X | +1 | |
+
+At 10 kHz, 1 fF between PG and VSS is 0.20 nA/V of IOUT ripple. The hand figure of
+the ripple: each device between the two kinds of node, on copies of its operating point (section 6), with
+1 V of AC on the terminals that follow VDD; the current each terminal puts into its node, times that node's
+gain, summed. At 10 Hz it is the DC line sensitivity (output conductance, impact ionisation, leakage), at
+10 kHz the capacitive part (junctions, overlaps). The same model on the previous design (commit 2be95ee:
+M2's drain on PG, MF's on PC, the outputs on IOUT, MCB 8u/10u from B to VDD) reproduces what the lead measured
+there (13.4 nA/V at tt: 5.9 DC and -12.0j at 10 kHz):
+
+| corner | previous: DC | previous: 10 kHz (j) | largest shares | this design: DC | this design: 10 kHz (j) | largest shares | simulated (schematic) |
+|---|---|---|---|---|---|---|---|
+| tt | 6.11 | -12.24 | MCB -0.0-22.8j; M2 +5.2+8.9j | 0.23 | +0.54 | MP1 +0.3+0.3j; MC2 +0.0+0.2j | 0.689 nA/V |
+| ss_m40_3v0 | 3.64 | -10.94 | MCB -0.0-22.0j; M2 +3.0+9.5j | 0.50 | +0.57 | MP1 +0.5+0.3j; MC2 -0.0+0.2j | 0.896 nA/V |
+| ff_125_3v6 | 17.10 | -13.48 | MCB -0.0-23.5j; M2 +13.5+8.4j | 0.59 | +0.52 | MP1 +0.2+0.3j; MC2 +0.2+0.1j | 0.903 nA/V |
+
+In the previous design M2's drain (160 um of junction and overlap on PG, weighted by the gain
+3.2) gave about +9j nA/V at 10 kHz and, through its drain conductance at a Vds that
+follows VDD, most of the DC part: 5 nA/V at tt and 13.5 nA/V at ff, 125 C, where impact ionisation in the
+HV NMOS grows steeply with Vds (MF added 2.4 there). MCB cancelled the capacitive part with -23j, a null
+that moves with every parasitic. In this design the largest share is MP1's (its drain A1 faces PG and the
+well), a fraction of a nA/V; nothing cancels anything, so there is no null for a parasitic to move.
+
+The extraction adds the wiring between the two kinds of node: by the same gains, each fF between PG and a
+node that follows VSS costs about 0.2 nA/V, between PC or IOUT and VDD 0.06. The layout (blocks/bias/layout.tcl,
+README) keeps them apart: PMOS arrays with no VSS-side net next to the VDD-side ones (the diodes alone in
+one array; MP1 and the outputs in another, A1's track short, X in place of IOUT), the spine's columns
+grouped by kind and meeting only where VDD faces VSS, the PG and PC instances at the top of both stacks,
+and a Metal1 plane on VDD under the supply-side columns and links. Simulated, extraction:
+2.055 / 2.199 / 2.104 nA/V at tt / ss / ff (schematic 0.689 / 0.896 / 0.903).
+
+## 8. Follower loop
 
 M1 (common source at A) and MF (follower to B) form a two-pole loop: gain gm1 x r(A), dominant pole at A,
 second pole at B: 1/gm(MF) against M1's and M2's gates, about Cox WL (n-1)/n in weak inversion (the gate sees the depletion capacitance) =
 0.91 pF (Cox = 4.65 fF/um^2 from the kit's toxo 7.43 nm). gm1 = I1/(n Ut) = 3.1 uS,
-gm(MF) about 7.5 uS; the second pole is at 1298 kHz. For 60 degrees the unity-gain frequency gm1/C(A)
-must sit at about half of it: C(A) > 2 gm1 C(B)/gm(MF) = 0.76 pF. MCC (a 20u x 10u NMOS gate,
+gm(MF) about 7.7 uS; the second pole is at 1334 kHz. For 60 degrees the unity-gain frequency gm1/C(A)
+must sit at about half of it: C(A) > 2 gm1 C(B)/gm(MF) = 0.73 pF. MCC (a 20u x 10u NMOS gate,
 0.93 pF) provides it. Simulated (loop broken at MF's gate): phase margin
-89.28 deg at tt (92.78 at ss -40 C, 81.81 at ff 125 C); without MCC a few degrees
+89.11 deg at tt (92.46 at ss -40 C, 81.95 at ff 125 C); without MCC a few degrees
 (planted fault bias_fault_mcc_removed).
 
-## 7. Mismatch (Pelgrom, kit coefficients)
+## 9. Mismatch (Pelgrom, kit coefficients)
 
 - PTAT: sigma(Vt1 - Vt2) = 0.83 mV over V(R1) = 60 mV: 1.4 %; the 1:1 PMOS
   mirror (4u x 10u units, 4.5 mV um: 0.71 mV each, gm/Id about 15.0) adds 1.5 % of ratio error,
   divided by ln K: 0.7 %.
 - Output mirrors: PTAT 2:1 and CTAT 3:3 units: about 1.3 % and 0.9 %.
 - IOUT (PTAT share 40 %, CTAT 55 %; Vgs1 and R2 mismatch negligible): sigma about 0.9 %
-  (Monte Carlo: 1.044 %).
+  (Monte Carlo: 0.9253 %).
 
-## 8. Budget
+## 10. Budget
 
 | branch | hand (tt, 27 C) |
 |---|---|
-| MP1-M1 and MP2-M2 | 2 x 109.8 nA |
-| MPC-MF-R2 | 269.9 nA |
-| IOUT | 489.6 nA |
-| start-up (MS4) | 2.1 nA (ratio) |
-| **block** | **981.2 nA** (simulated 0.992 uA) |
+| MP1-M1 and MP2-M2 | 2 x 109.0 nA |
+| MPC-MF-R2 | 277.5 nA |
+| IOUT | 495.5 nA |
+| start-up (MSL and MS4, by W/L) | 0.8 + 5.4 nA |
+| output cascode's bias (MBN) | 5.4 nA |
+| **block** | **1002.7 nA** (simulated 0.9986 uA) |
 
