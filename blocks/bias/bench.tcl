@@ -490,6 +490,12 @@ dict for {id spec} [schfaults [file join $::top tests cases schfaults_bias.tcl]]
             if {$short} { run_startup $id $net {ss_m40 tt_27} fast 0 } else { run_startup $id $net }
         }
         loop_pm { run_loop $id $net }
+        iout_ripple_10k {
+            foreach corner {tt ss_m40_3v0 ff_125_3v6} {
+                set r [ripple10k $id $net $corner]
+                bench::row $id schematic iout_ripple_10k $corner [format %.3f [expr {[dict get $r r]*1e9}]] nA/V "planted fault"
+            }
+        }
         default { die "bench bias: fault $id expects [dict get $spec expect], which this bench does not measure" }
     }
 }

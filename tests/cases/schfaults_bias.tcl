@@ -42,3 +42,15 @@ schfault bias_fault_mcc_removed {
     expect loop_pm
     edit   { if {![regsub -line {^XMCC .*$} $net {* MCC removed by the fault} net]} { error "MCC not found" } }
 }
+
+# M2's cascode removed (M2's drain straight on PG, as before issue 7's redesign):
+# PG carries M2's drain junction and conductance, and the supply ripple in IOUT
+# at 10 kHz is several times the limit.
+schfault bias_fault_cascode_removed {
+    cell   bias
+    expect iout_ripple_10k
+    edit   {
+        if {![regsub -line {^XMC2 .*$} $net {* MC2 removed by the fault} net]} { error "MC2 not found" }
+        if {![regsub -line {^(XM2 )D2 } $net {\1PG } net]} { error "M2 not found" }
+    }
+}

@@ -72,6 +72,19 @@ ff 125 C 3.6 V): previous design 13.4 / 11.1 / 20.9 on the schematic and about 2
 at tt on the extraction; now 0.69 / 0.90 / 0.90 (schematic) and 2.06 / 2.20 / 2.10
 (extraction). Limit 4.0 nA/V, derived from the top's 25 dB in spec.yaml.
 
+Not a tuned null: with every extracted wiring capacitance scaled (decks run by
+hand on `build/units/bias/pex/bias.spice`, IOUT ripple at 10 kHz in nA/V, tt):
+
+| wiring C scaled by | 0 | 0.5 | 1 | 2 |
+|---|---|---|---|---|
+| this design | 0.70 | 1.36 | 2.05 | 3.49 (ss 3.66, ff 3.48) |
+| previous design | 11.1 (-9.2j) | 8.5 (+5.0j) | 20.8 (+19.2j) | 48.6 (+47j) |
+
+The previous design's imaginary part crossed zero (MCB's null) and moved 28j per
+unit of wiring; this one grows monotonically, 1.4j per unit. A planted fault
+(tests/cases/schfaults_bias.tcl, bias_fault_cascode_removed: MC2 removed, M2's
+drain back on PG) reads 11.0 / 10.9 / 15.8 nA/V and fails the row.
+
 The extraction's share is wiring between the two kinds of node; each fF between PG
 and a node that follows VSS costs about 0.2 nA/V at 10 kHz. The layout keeps them
 apart (see below). Measured while drawing it: the cascoded core (without MCO yet)
