@@ -104,7 +104,9 @@ proc probed {text file name} {
     foreach l [split $text \n] {
         if {[regexp -nocase {^\.subckt\s+adder_top\s} $l]} { set in 1 }
         if {$in && [regexp -nocase {^\.ends} $l]} { set in 0 }
-        if {$in && [regexp -nocase {^(X\S+ \S+ \S+ )(\S+)( bias)\s*$} $l -> a n b]} {
+        # (Magic may append ports to the placed cell for nets the parent's
+        # shapes couple to: XB VDD VSS IBIAS B/PG B/PC B/VB bias; IOUT stays third)
+        if {$in && [regexp -nocase {^(X\S+ \S+ \S+ )(\S+)((?: \S+)* bias)\s*$} $l -> a n b]} {
             set l "$a${n}B$b\nVMIB ${n}B $n 0"; incr hit
         } elseif {$in && $pa >= 0 && [regexp -nocase {^X\S+\s.*\sbias_pa\s*$} $l]} {
             set t [regexp -all -inline {\S+} $l]
