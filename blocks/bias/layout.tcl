@@ -71,7 +71,9 @@ case bias {
     # PMOS mirrors in 4 um fingers, one finger per 4 um of W, flipped in
     # pairs so that neighbours share a column: short rows, short tracks.
     # PA: the diodes MP2 (PG) and MPC (PC) and the cascode bias MB1, MB2 (VB1,
-    # VB): nets that all follow VDD.
+    # VB): nets that all follow VDD. MB1, MB2 first: VB's and VB1's tracks end
+    # after them (VB is slewed by MBN's few nA at power-up: its capacitance
+    # sets how long the output waits for the cascode, 29.7 -> see README).
     # PO: MP1 (drain A1) and the outputs MOP, MOC (drain X, under the cascode
     # MCO): A1 VDD X VDD X ... with no break, MP1 and MP2 both first in their
     # rows and both drawn drain first. A1 is the one net here that follows
@@ -80,10 +82,10 @@ case bias {
     # every terminal on VDD) at the row ends: no dummy diffusion on A1.
     set flip {flip 1}
     set pa [emsoma::mosarray bias bias_pa [dict create type p w 4.0 l 10.0 uf 1 rows [list [list \
+        [bias_unit MB1 VB1 VB1 VDD 1.0] [bias_unit MB2 VB VB VB1 1.0] \
         [dict merge [bias_unit MP2 PG PG VDD] $flip] [bias_unit MPC PC PC VDD] \
-        [dict merge [bias_unit MPC PC PC VDD] $flip] [bias_unit MPC PC PC VDD] \
-        [bias_unit MB1 VB1 VB1 VDD 1.0] [bias_unit MB2 VB VB VB1 1.0]]] \
-        track_order {PG PC VDD} gtrack_order {PG PC VB1 VB VDD} \
+        [dict merge [bias_unit MPC PC PC VDD] $flip] [bias_unit MPC PC PC VDD]]] \
+        track_order {VB1 VB PG PC VDD} gtrack_order {VB1 VB PG PC VDD} \
         dummies 1 dstyle rail ring 1 rail VDD bulk VDD ports {PG PC VB VDD}]]
     set po [emsoma::mosarray bias bias_po [dict create type p w 4.0 l 10.0 uf 1 rows [list [list \
         [dict merge [bias_unit MP1 A1 PG VDD] $flip] [bias_unit MOP X PG VDD] \
