@@ -63,13 +63,18 @@ set startup_probe v.xt.vmib
 #      diode at ss, -40 C (kit notes)
 #   (gear, trtol 1, itl4 50 ran nowhere that A or B did not: stalled at ff on
 #   the schematic, stopped at 5.7 us at ff on the extraction)
-# So each corner tries the setting measured to run it first, the other after
+#   C  gear (default trtol): with the redesigned reference (branch ref) A and
+#      B both stop at 4.0 us at ff, 125 C on the schematic
+#      ("timestep too small", node vref); C runs it (so does trap); on the
+#      extraction there B and C both run (10-11 s)
+# So each corner tries the setting measured to run it first, the others after
 # it (each stopped after startup_timeout s of wall time); the row's detail
 # names the one used.
 set su_A ".option method=gear trtol=2 itl4=100 chgtol=1e-15"
 set su_B ".option method=gear trtol=2"
+set su_C ".option method=gear"
 proc su_options {corner} {
-    return [expr {$corner eq "ff_125_3v6" ? [list $::su_B $::su_A] : [list $::su_A $::su_B]}]
+    return [expr {$corner eq "ff_125_3v6" ? [list $::su_B $::su_A $::su_C] : [list $::su_A $::su_B $::su_C]}]
 }
 proc startup_at {corner args} {
     set ::startup_options [su_options $corner]
