@@ -174,9 +174,9 @@ C {lab_pin.sym} 1320 310 0 0 {name=lMB2D sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1280 280 0 0 {name=lMB2G sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1320 250 0 0 {name=lMB2S sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 1320 280 0 0 {name=lMB2B sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 380 0 0 {name=MBN l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 380 0 0 {name=MBN l=4u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 350 0 0 {name=lMBND sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1280 380 0 0 {name=lMBNG sig_type=std_logic lab=B}
 C {lab_pin.sym} 1320 410 0 0 {name=lMBNS sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 380 0 0 {name=lMBNB sig_type=std_logic lab=VSS}
-T {MB1, MB2, MBN: the cascode's bias VB = VDD - 2 Vsg at about 5 nA (MBN: a copy of M1, gate B)} 1240 440 0 0 0.2 0.2 {}
+T {MB1, MB2, MBN: the cascode's bias VB = VDD - 2 Vsg at about 10 nA (MBN: a copy of M1, gate B; its current slews VB at power-up)} 1240 440 0 0 0.2 0.2 {}

@@ -130,7 +130,7 @@ case bias {
         dummies 0 ring 1 rail VSS bulk VSS ports {PG Y A A1 VSS}]]
     # MSL first (its S2 and Z tracks end after its own unit); Z and VB lowest, beside the VSS ring
     set nsu [emsoma::mosarray bias bias_nsu [dict create type n w 0.75 l 4.0 uf 2 \
-        rows [list [list [bias_unit MSL Z B S2 0.6] [bias_unit MS5 Y B VSS] [bias_unit MBN VB B VSS 0.5]]] \
+        rows [list [list [bias_unit MSL Z B S2 0.6] [bias_unit MS5 Y B VSS] [bias_unit MBN VB B VSS 1.0]]] \
         track_order {S2 VSS - Y - Z VB} \
         dummies 0 ring 1 rail VSS bulk VSS ports {Y Z VB B S2 VSS}]]
     set r [emsoma::rarray bias_r {w 0.5 l 50 res {{R1 20} {R2 70}} pattern id dummies 1 ring 1 sub VSS}]
