@@ -411,9 +411,14 @@ proc measure {unit net} {
             bench::row $unit $::view startup_branch_current $corner [format %.4f [expr {[dict get $r isu]*1e9}]] nA "MSL (MSDA-D), MS4A-D and MS1, settled"
             bench::row $unit $::view startup_pullup_current $corner [format %.4f [expr {[dict get $r isu4]*1e9}]] nA "MS4A-D alone (the pull-up on Y)"
         }
-        set lr [expr {100.0 * ([dict get $r i36] - [dict get $r i30]) / [dict get $r i33] / 0.6}]
-        bench::row $unit $::view line_reg $corner [format %.4f $lr] %/V "IOUT 3.0 -> 3.6 V"
+        if {[dict get $r i33] > 0.0} {
+            set lr [expr {100.0 * ([dict get $r i36] - [dict get $r i30]) / [dict get $r i33] / 0.6}]
+            bench::row $unit $::view line_reg $corner [format %.4f $lr] %/V "IOUT 3.0 -> 3.6 V"
+        }
         foreach {k key} {psrr_dc a10 psrr_100k a100k} {
+            # a circuit left at zero current (a start-up fault's operating
+            # point) has no ripple to measure: no row (missing fails the good cell)
+            if {$io <= 0.0 || [dict get $r $key] <= 0.0} continue
             set psrr [expr {-20.0 * log10([dict get $r $key] * 1.0 / $io)}]
             bench::row $unit $::view $k $corner [format %.2f $psrr] dB "re 100 %/V"
         }
