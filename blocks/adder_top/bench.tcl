@@ -63,16 +63,18 @@ set startup_probe v.xt.vmib
 #      diode at ss, -40 C (kit notes)
 #   (gear, trtol 1, itl4 50 ran nowhere that A or B did not: stalled at ff on
 #   the schematic, stopped at 5.7 us at ff on the extraction)
-#   C  gear (default trtol): with the redesigned reference (branch ref) A and
-#      B both stop at 4.0 us at ff, 125 C on the schematic
-#      ("timestep too small", node vref); C runs it (so does trap); on the
-#      extraction there B and C both run (10-11 s)
+#   C  trap, trtol 2: with the redesigned reference (branch ref) A and B both
+#      stop at 4.0 us at ff, 125 C on the schematic ("timestep too small",
+#      node vref, as the reference's core starts); C runs it (12 s); plain
+#      gear ran it with MBN at 1u but needed over 900 s with MBN at 2u, and
+#      trap with the default trtol stops at 3.1 us; on the extraction at ff
+#      B runs
 # So each corner tries the setting measured to run it first, the others after
 # it (each stopped after startup_timeout s of wall time); the row's detail
 # names the one used.
 set su_A ".option method=gear trtol=2 itl4=100 chgtol=1e-15"
 set su_B ".option method=gear trtol=2"
-set su_C ".option method=gear"
+set su_C ".option method=trap trtol=2"
 proc su_options {corner} {
     return [expr {$corner eq "ff_125_3v6" ? [list $::su_B $::su_A $::su_C] : [list $::su_A $::su_B $::su_C]}]
 }
