@@ -69,14 +69,20 @@ set startup_probe v.xt.vmib
 #      gear ran it with MBN at 1u but needed over 900 s with MBN at 2u, and
 #      trap with the default trtol stops at 3.1 us; on the extraction at ff
 #      B runs
+#   D  gear, trtol 2, itl4 100, chgtol 1e-16: with the final reference A, B
+#      and C all stop (5.9, 4.8, 3.6 us, on isolbox diodes) on the extraction
+#      at ss, -40 C; D runs it (51 s), and so do gear trtol 1 itl4 100 chgtol
+#      1e-15, A with reltol 5e-4 and A with abstol 1e-13, all four settling
+#      VOUT in 142.9-143.1 us (measured by hand on the bench's deck)
 # So each corner tries the setting measured to run it first, the others after
 # it (each stopped after startup_timeout s of wall time); the row's detail
 # names the one used.
 set su_A ".option method=gear trtol=2 itl4=100 chgtol=1e-15"
 set su_B ".option method=gear trtol=2"
 set su_C ".option method=trap trtol=2"
+set su_D ".option method=gear trtol=2 itl4=100 chgtol=1e-16"
 proc su_options {corner} {
-    return [expr {$corner eq "ff_125_3v6" ? [list $::su_B $::su_A $::su_C] : [list $::su_A $::su_B $::su_C]}]
+    return [expr {$corner eq "ff_125_3v6" ? [list $::su_B $::su_A $::su_C $::su_D] : [list $::su_A $::su_B $::su_C $::su_D]}]
 }
 proc startup_at {corner args} {
     set ::startup_options [su_options $corner]
