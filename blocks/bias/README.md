@@ -64,12 +64,14 @@ moved (0.3 pF right on the schematic, 0.6 pF on the extraction). Now:
   lifts their gate A1 one Vgs above A at no extra current (MP1 already carries it);
 - the outputs MOP, MOC drain into X under the cascode MCO (2u/1u), whose gate VB
   follows VDD: their gate-drain capacitance and output conductance no longer see
-  the supply; MBN (gate B) feeds the VB stack about 5 nA;
+  the supply; MBN (2u/4u, gate B) feeds the VB stack about 11 nA (at 1u, 5 nA,
+  VB settled too slowly at power-up: adder_top's extraction at ss, -40 C took
+  156 us to settle, limit 150; now 143);
 - MCB removed; nothing cancels anything.
 
 IOUT ripple at 10 kHz into the adder's termination (nA/V, tt / ss -40 C 3.0 V /
 ff 125 C 3.6 V): previous design 13.4 / 11.1 / 20.9 on the schematic and about 21
-at tt on the extraction; now 0.69 / 0.90 / 0.90 (schematic) and 2.06 / 2.20 / 2.10
+at tt on the extraction; now 0.68 / 0.89 / 0.87 (schematic) and 2.02 / 2.16 / 2.06
 (extraction). Limit 4.0 nA/V, derived from the top's 25 dB in spec.yaml.
 
 Not a tuned null: with every extracted wiring capacitance scaled (decks run by
@@ -77,19 +79,20 @@ hand on `build/units/bias/pex/bias.spice`, IOUT ripple at 10 kHz in nA/V, tt):
 
 | wiring C scaled by | 0 | 0.5 | 1 | 2 |
 |---|---|---|---|---|
-| this design | 0.70 | 1.36 | 2.05 | 3.49 (ss 3.66, ff 3.48) |
+| this design | 0.68 | 1.33 | 2.02 | 3.41 (ss 3.56, ff 3.41) |
 | previous design | 11.1 (-9.2j) | 8.5 (+5.0j) | 20.8 (+19.2j) | 48.6 (+47j) |
 
 The previous design's imaginary part crossed zero (MCB's null) and moved 28j per
 unit of wiring; this one grows monotonically, 1.4j per unit. A planted fault
 (tests/cases/schfaults_bias.tcl, bias_fault_cascode_removed: MC2 removed, M2's
-drain back on PG) reads 11.0 / 10.9 / 15.8 nA/V and fails the row.
+drain back on PG) reads 11.0 / 10.9 / 15.7 nA/V and fails the row.
 
 The extraction's share is wiring between the two kinds of node; each fF between PG
 and a node that follows VSS costs about 0.2 nA/V at 10 kHz. The layout keeps them
 apart (see below). Measured while drawing it: the cascoded core (without MCO yet)
 in the previous floorplan extracted to 16.1 nA/V at tt (1.6 on its schematic); the
-arrays, spine order and shield brought that to 3.8, MCO to 2.1.
+arrays, spine order and shield brought that to 3.8, MCO to 2.1, the final
+placement of MB1, MB2 (VB's tracks short) and MBN at 2u to 2.0.
 
 ## Layout notes (for the lead)
 
@@ -102,6 +105,8 @@ arrays, spine order and shield brought that to 3.8, MCO to 2.1.
   A1) and the outputs (drain X): A1's track is short and next to the diffusion,
   the VDD track lowest beside the VDD ring. MP1 and MP2 are both the first finger
   of their rows, both drawn drain first. PCO: the cascode MCO alone.
+- PA: MB1, MB2 first in the row, so VB's and VB1's tracks end after them (VB
+  is slewed by MBN at power-up; with them last VB carried 90 fF of wiring).
 - `emsoma::mosarray` options `track_order` / `gtrack_order` (added for this block;
   default unchanged) set which nets run side by side along a row and which lies
   next to the ring.
