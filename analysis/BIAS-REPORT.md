@@ -63,8 +63,8 @@ one by +23/-17 % (1/R^2).
 | I(R1), weak-inversion limit Ut ln K / R1 | 105.3 nA | - |
 | I(R1), EKV (moderate inversion correction; R1 also carries MSL's 0.75 % share of I(M2), section 5) | 109.0 nA | - |
 | I(R2) = Vgs1 / R2 | 277.5 nA | - |
-| IOUT = 2.0 I(R1) + 1.0 I(R2) | 495.5 nA | 495.306 nA |
-| hand vs simulation | - | -0.036 % |
+| IOUT = 2.0 I(R1) + 1.0 I(R2) | 495.5 nA | 495.419 nA |
+| hand vs simulation | - | -0.013 % |
 
 ## 3. Compensation: where R1 and R2 go
 
@@ -88,21 +88,21 @@ effects, see line regulation in the datasheet), per MOS/rppd corner pair over -4
 
 | MOS | rppd | IOUT min (nA) | IOUT max (nA) | worst deviation from 500 nA (hand) | simulated worst (bench) |
 |---|---|---|---|---|---|
-| mos_tt | res_typ | 479.6 | 496.0 | 4.1 % | 2.344 % |
-| mos_tt | res_bcs | 536.1 | 553.5 | 10.7 % | 10.766 % |
-| mos_tt | res_wcs | 433.7 | 449.1 | 13.3 % | 11.854 % |
-| mos_ss | res_typ | 504.0 | 521.3 | 4.3 % | 4.032 % |
-| mos_ss | res_bcs | 563.1 | 581.6 | 16.3 % | 16.272 % |
-| mos_ss | res_wcs | 455.8 | 472.1 | 8.8 % | 7.522 % |
-| mos_ff | res_typ | 454.0 | 469.4 | 9.2 % | 7.386 % |
-| mos_ff | res_bcs | 507.5 | 523.9 | 4.8 % | 4.987 % |
-| mos_ff | res_wcs | 410.4 | 425.0 | 17.9 % | 16.429 % |
-| mos_sf | res_typ | 491.8 | 508.6 | 1.7 % | 1.555 % |
-| mos_sf | res_bcs | 549.6 | 567.5 | 13.5 % | 13.515 % |
-| mos_sf | res_wcs | 444.7 | 460.6 | 11.1 % | 9.691 % |
-| mos_fs | res_typ | 466.8 | 482.7 | 6.6 % | 4.873 % |
-| mos_fs | res_bcs | 521.7 | 538.7 | 7.7 % | 7.86 % |
-| mos_fs | res_wcs | 422.0 | 437.0 | 15.6 % | 14.149 % |
+| mos_tt | res_typ | 479.6 | 496.0 | 4.1 % | 2.305 % |
+| mos_tt | res_bcs | 536.1 | 553.5 | 10.7 % | 10.793 % |
+| mos_tt | res_wcs | 433.7 | 449.1 | 13.3 % | 11.819 % |
+| mos_ss | res_typ | 504.0 | 521.3 | 4.3 % | 4.056 % |
+| mos_ss | res_bcs | 563.1 | 581.6 | 16.3 % | 16.299 % |
+| mos_ss | res_wcs | 455.8 | 472.1 | 8.8 % | 7.488 % |
+| mos_ff | res_typ | 454.0 | 469.4 | 9.2 % | 7.345 % |
+| mos_ff | res_bcs | 507.5 | 523.9 | 4.8 % | 5.016 % |
+| mos_ff | res_wcs | 410.4 | 425.0 | 17.9 % | 16.393 % |
+| mos_sf | res_typ | 491.8 | 508.6 | 1.7 % | 1.58 % |
+| mos_sf | res_bcs | 549.6 | 567.5 | 13.5 % | 13.544 % |
+| mos_sf | res_wcs | 444.7 | 460.6 | 11.1 % | 9.653 % |
+| mos_fs | res_typ | 466.8 | 482.7 | 6.6 % | 4.836 % |
+| mos_fs | res_bcs | 521.7 | 538.7 | 7.7 % | 7.887 % |
+| mos_fs | res_wcs | 422.0 | 437.0 | 15.6 % | 14.116 % |
 
 Where the spread comes from (hand): the rppd corner moves every V/R current by +11/-9 %;
 the NMOS corner moves Vgs1 by +44 mV (ss) / -46 mV (ff), i.e. the CTAT share
@@ -130,10 +130,10 @@ Y high turns on MS1, which draws current from PG (so all PMOS conduct) into A (s
 I(M2)/I(M1) = K exp(-V(R1)/Ut) in weak inversion, Y falls when V(R1) > Ut ln(K/rho), i.e. at
 I/I_final = ln(K/rho)/ln K of the final current: a level set by the same ratio law as the core, not by thresholds.
 By W/L, rho = 1.5 (hand-off at 0.81 of the final current). The narrow (0.3 um) diode chain
-and the wider mirror do not follow W/L exactly: the simulated settled MS4 current 2.369 nA gives
+and the wider mirror do not follow W/L exactly: the simulated settled MS4 current 2.367 nA gives
 rho = 3.5 and a margin of 3.5 in current holding Y low in operation. Once running the start-up draws
 MSL's and MS4's currents (hand 0.8 + 5.4 nA by W/L; simulated, with MS1's off current:
-3.0137 nA); MS1 is off (Y at about 20 mV).
+3.0113 nA); MS1 is off (Y at about 20 mV).
 
 Why MSL, and not the PG mirror of the previous design: the cascode MC2 (section 6) stands between M2 and PG.
 The old sensor mirrored I(MP2), which in the zero-current state is the leakage that reaches PG, and that
@@ -147,7 +147,7 @@ NMOS at Vgs = 0 whose off currents scale with W/L, MSL's mirrored by rz, so the 
 rz S(MSL)/S(MS5) = K/rho = 5.3 (W/L; 2.3 with the simulated rho) times the
 pull-down and Y rises. The zero-current state is therefore not a DC solution: the bench's DC sweep of VDD
 from 0 V finds the running state at every corner, and from A = B = 0 V (ngspice .ic: the DC point with the core
-off, then released) the core starts in 8.941 us (ss, -40 C) to 22.394 us (ff, -40 C).
+off, then released) the core starts in 9.24 us (ss, -40 C) to 22.118 us (ff, -40 C).
 Under mismatch (100 runs of the kit's mismatch sections, tt, run by hand with the zero-current state
 forced): Y at least 2.17 V in the zero-current state, at most 22 mV in operation.
 At power-up MCP (a PMOS gate capacitor from Y to VDD, 12 fingers 2u/4u) lifts Y with VDD, so the start does
@@ -174,16 +174,16 @@ MBN's few nA:
   fast corner, where the cascodes' impact ionisation sets the DC line sensitivity.
 - **MCO** (2u/1u PMOS): MOP and MOC drain into X, and MCO carries their sum to IOUT; its gate VB = VDD -
   Vsg(MB1) - Vsg(MB2) follows VDD, so X does too, and the outputs' own Vsd, their output conductance and their
-  gate-drain capacitance no longer see the supply. MBN (1u/4u, gate B: a copy of M1) sets the stack's
-  current, 5.4 nA at tt.
+  gate-drain capacitance no longer see the supply. MBN (2u/4u, gate B: a copy of M1) sets the stack's
+  current, 10.9 nA at tt.
 
 Node voltages by hand (single devices of the kit on copies of these voltages, the currents from sections 2-4):
 
 | corner | VDD | B | A | A1 | PG | PC | D2 | DF | VB | X | MP1 Vsd | MC2 Vds | MCF Vds | M2 Vds | MF Vds | MOP Vsd |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.3 | 0.50 | 1.19 | 2.22 | 2.53 | 2.54 | 1.29 | 1.25 | 1.69 | 2.69 | 1.08 | 1.23 | 1.29 | 1.24 | 0.75 | 0.61 |
-| ss_m40_3v0 | 3.0 | 0.61 | 1.44 | 2.59 | 2.13 | 2.12 | 1.53 | 1.47 | 1.12 | 2.28 | 0.41 | 0.61 | 0.64 | 1.48 | 0.87 | 0.72 |
-| ff_125_3v6 | 3.6 | 0.33 | 0.82 | 1.68 | 2.95 | 3.04 | 0.94 | 0.92 | 2.38 | 3.16 | 1.92 | 2.01 | 2.11 | 0.87 | 0.59 | 0.44 |
+| tt | 3.3 | 0.50 | 1.19 | 2.22 | 2.53 | 2.54 | 1.29 | 1.25 | 1.60 | 2.62 | 1.08 | 1.23 | 1.29 | 1.24 | 0.75 | 0.68 |
+| ss_m40_3v0 | 3.0 | 0.61 | 1.44 | 2.59 | 2.13 | 2.12 | 1.53 | 1.47 | 1.05 | 2.22 | 0.41 | 0.61 | 0.64 | 1.48 | 0.87 | 0.78 |
+| ff_125_3v6 | 3.6 | 0.33 | 0.82 | 1.68 | 2.95 | 3.04 | 0.94 | 0.92 | 2.25 | 3.06 | 1.92 | 2.01 | 2.11 | 0.87 | 0.59 | 0.54 |
 
 Every device keeps at least 0.4 V where weak-inversion saturation needs about 4 Ut (0.1 V at 27 C); the tightest
 is MP1 at ss, -40 C, 3.0 V (A1 sits one NMOS Vgs above A, and both Vgs are largest there). The output stays
@@ -216,9 +216,9 @@ there (13.4 nA/V at tt: 5.9 DC and -12.0j at 10 kHz):
 
 | corner | previous: DC | previous: 10 kHz (j) | largest shares | this design: DC | this design: 10 kHz (j) | largest shares | simulated (schematic) |
 |---|---|---|---|---|---|---|---|
-| tt | 6.11 | -12.24 | MCB -0.0-22.8j; M2 +5.2+8.9j | 0.23 | +0.54 | MP1 +0.3+0.3j; MC2 +0.0+0.2j | 0.689 nA/V |
-| ss_m40_3v0 | 3.64 | -10.94 | MCB -0.0-22.0j; M2 +3.0+9.5j | 0.50 | +0.57 | MP1 +0.5+0.3j; MC2 -0.0+0.2j | 0.896 nA/V |
-| ff_125_3v6 | 17.10 | -13.48 | MCB -0.0-23.5j; M2 +13.5+8.4j | 0.59 | +0.52 | MP1 +0.2+0.3j; MC2 +0.2+0.1j | 0.903 nA/V |
+| tt | 6.11 | -12.24 | MCB -0.0-22.8j; M2 +5.2+8.9j | 0.23 | +0.53 | MP1 +0.3+0.3j; MC2 +0.0+0.2j | 0.676 nA/V |
+| ss_m40_3v0 | 3.64 | -10.94 | MCB -0.0-22.0j; M2 +3.0+9.5j | 0.50 | +0.55 | MP1 +0.5+0.3j; MC2 -0.0+0.2j | 0.885 nA/V |
+| ff_125_3v6 | 17.10 | -13.48 | MCB -0.0-23.5j; M2 +13.5+8.4j | 0.57 | +0.51 | MP1 +0.2+0.3j; MC2 +0.2+0.1j | 0.871 nA/V |
 
 In the previous design M2's drain (160 um of junction and overlap on PG, weighted by the gain
 3.2) gave about +9j nA/V at 10 kHz and, through its drain conductance at a Vds that
@@ -233,7 +233,7 @@ README) keeps them apart: PMOS arrays with no VSS-side net next to the VDD-side 
 one array; MP1 and the outputs in another, A1's track short, X in place of IOUT), the spine's columns
 grouped by kind and meeting only where VDD faces VSS, the PG and PC instances at the top of both stacks,
 and a Metal1 plane on VDD under the supply-side columns and links. Simulated, extraction:
-2.055 / 2.199 / 2.104 nA/V at tt / ss / ff (schematic 0.689 / 0.896 / 0.903).
+2.018 / 2.161 / 2.06 nA/V at tt / ss / ff (schematic 0.676 / 0.885 / 0.871).
 
 ## 8. Follower loop
 
@@ -243,7 +243,7 @@ second pole at B: 1/gm(MF) against M1's and M2's gates, about Cox WL (n-1)/n in 
 gm(MF) about 7.7 uS; the second pole is at 1334 kHz. For 60 degrees the unity-gain frequency gm1/C(A)
 must sit at about half of it: C(A) > 2 gm1 C(B)/gm(MF) = 0.73 pF. MCC (a 20u x 10u NMOS gate,
 0.93 pF) provides it. Simulated (loop broken at MF's gate): phase margin
-89.11 deg at tt (92.46 at ss -40 C, 81.95 at ff 125 C); without MCC a few degrees
+89.01 deg at tt (92.38 at ss -40 C, 81.82 at ff 125 C); without MCC a few degrees
 (planted fault bias_fault_mcc_removed).
 
 ## 9. Mismatch (Pelgrom, kit coefficients)
@@ -253,7 +253,7 @@ must sit at about half of it: C(A) > 2 gm1 C(B)/gm(MF) = 0.73 pF. MCC (a 20u x 1
   divided by ln K: 0.7 %.
 - Output mirrors: PTAT 2:1 and CTAT 3:3 units: about 1.3 % and 0.9 %.
 - IOUT (PTAT share 40 %, CTAT 55 %; Vgs1 and R2 mismatch negligible): sigma about 0.9 %
-  (Monte Carlo: 0.9253 %).
+  (Monte Carlo: 0.925 %).
 
 ## 10. Budget
 
@@ -263,6 +263,6 @@ must sit at about half of it: C(A) > 2 gm1 C(B)/gm(MF) = 0.73 pF. MCC (a 20u x 1
 | MPC-MF-R2 | 277.5 nA |
 | IOUT | 495.5 nA |
 | start-up (MSL and MS4, by W/L) | 0.8 + 5.4 nA |
-| output cascode's bias (MBN) | 5.4 nA |
-| **block** | **1002.7 nA** (simulated 0.9986 uA) |
+| output cascode's bias (MBN) | 10.9 nA |
+| **block** | **1008.1 nA** (simulated 1.0034 uA) |
 

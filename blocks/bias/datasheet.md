@@ -44,37 +44,37 @@ sensor missed (that state was not reproduced on a bench: analysis/BIAS-REPORT.md
 
 | block | parameter | view | min | typ | max | unit | limit min | limit max | brief | corners | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| bias | iout | schematic | 467 | 495.3 | 519.1 | nA | 425 | 575 | 500 nA +-15 % | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| bias | iout | pex | 466.9 | 495.3 | 519.1 | nA | 425 | 575 | 500 nA +-15 % | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| bias | iout_dev_sweep | schematic | 1.555 | 4.032 | 7.386 | % | - | 15 | 500 nA +-15 % over -40..125 C, all corners, 3.0-3.6 V | mff_rtyp, mfs_rtyp, msf_rtyp, mss_rtyp, mtt_rtyp | PASS |
-| bias | iout_dev_sweep | pex | 2.343 | 2.343 | 2.343 | % | - | 15 | 500 nA +-15 % over -40..125 C, all corners, 3.0-3.6 V | mtt_rtyp | PASS |
-| bias | iout_dev_sweep_rescorner | schematic | 4.987 | 11.85 | 16.43 | % | - | 17.5 | 500 nA +-15 % over -40..125 C, all corners, 3.0-3.6 V | mff_rbcs, mff_rwcs, mfs_rbcs, mfs_rwcs, msf_rbcs, msf_rwcs, mss_rbcs, mss_rwcs, mtt_rbcs, mtt_rwcs | PASS |
-| bias | iout_dev_sweep_rescorner | pex | 16.27 | 16.43 | 16.43 | % | - | 17.5 | 500 nA +-15 % over -40..125 C, all corners, 3.0-3.6 V | mff_rwcs, mss_rbcs | PASS |
-| bias | line_reg | schematic | 0.0525 | 0.0569 | 0.0787 | %/V | -2.5 | 2.5 | - (asked: line regulation; ours: at most 1.5 % of the +-15 % over the 0.6 V supply range) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| bias | line_reg | pex | 0.0529 | 0.0569 | 0.0787 | %/V | -2.5 | 2.5 | - (asked: line regulation; ours: at most 1.5 % of the +-15 % over the 0.6 V supply range) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| bias | psrr_dc | schematic | 56.94 | 65.31 | 65.95 | dB | 26 | - | - (asked: PSRR; ours: 26 dB = 5 %/V small-signal) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| bias | psrr_dc | pex | 56.94 | 65.29 | 65.93 | dB | 26 | - | - (asked: PSRR; ours: 26 dB = 5 %/V small-signal) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| bias | psrr_100k | schematic | 38.5 | 39.81 | 40.51 | dB | 6 | - | - (asked: PSRR; ours: 10 mV of 100 kHz ripple moves IOUT by under 0.5 %) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| bias | psrr_100k | pex | 27.08 | 27.96 | 28.54 | dB | 6 | - | - (asked: PSRR; ours: 10 mV of 100 kHz ripple moves IOUT by under 0.5 %) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| bias | iout_ripple_10k | schematic | 0.689 | 0.689 | 0.903 | nA/V | - | 4.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| bias | iout_ripple_10k | pex | 2.055 | 2.055 | 2.199 | nA/V | - | 4.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| bias | iout | schematic | 467 | 495.4 | 519.3 | nA | 425 | 575 | 500 nA +-15 % | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | iout | pex | 467 | 495.4 | 519.3 | nA | 425 | 575 | 500 nA +-15 % | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | iout_dev_sweep | schematic | 1.58 | 4.056 | 7.345 | % | - | 15 | 500 nA +-15 % over -40..125 C, all corners, 3.0-3.6 V | mff_rtyp, mfs_rtyp, msf_rtyp, mss_rtyp, mtt_rtyp | PASS |
+| bias | iout_dev_sweep | pex | 2.304 | 2.304 | 2.304 | % | - | 15 | 500 nA +-15 % over -40..125 C, all corners, 3.0-3.6 V | mtt_rtyp | PASS |
+| bias | iout_dev_sweep_rescorner | schematic | 5.016 | 11.82 | 16.39 | % | - | 17.5 | 500 nA +-15 % over -40..125 C, all corners, 3.0-3.6 V | mff_rbcs, mff_rwcs, mfs_rbcs, mfs_rwcs, msf_rbcs, msf_rwcs, mss_rbcs, mss_rwcs, mtt_rbcs, mtt_rwcs | PASS |
+| bias | iout_dev_sweep_rescorner | pex | 16.3 | 16.39 | 16.39 | % | - | 17.5 | 500 nA +-15 % over -40..125 C, all corners, 3.0-3.6 V | mff_rwcs, mss_rbcs | PASS |
+| bias | line_reg | schematic | 0.0522 | 0.0562 | 0.0748 | %/V | -2.5 | 2.5 | - (asked: line regulation; ours: at most 1.5 % of the +-15 % over the 0.6 V supply range) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | line_reg | pex | 0.0522 | 0.0562 | 0.0748 | %/V | -2.5 | 2.5 | - (asked: line regulation; ours: at most 1.5 % of the +-15 % over the 0.6 V supply range) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | psrr_dc | schematic | 57.7 | 65.34 | 65.97 | dB | 26 | - | - (asked: PSRR; ours: 26 dB = 5 %/V small-signal) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | psrr_dc | pex | 57.7 | 65.34 | 65.97 | dB | 26 | - | - (asked: PSRR; ours: 26 dB = 5 %/V small-signal) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | psrr_100k | schematic | 38.74 | 40.06 | 40.81 | dB | 6 | - | - (asked: PSRR; ours: 10 mV of 100 kHz ripple moves IOUT by under 0.5 %) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | psrr_100k | pex | 27.05 | 28 | 28.59 | dB | 6 | - | - (asked: PSRR; ours: 10 mV of 100 kHz ripple moves IOUT by under 0.5 %) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | iout_ripple_10k | schematic | 0.676 | 0.676 | 0.885 | nA/V | - | 4.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| bias | iout_ripple_10k | pex | 2.018 | 2.018 | 2.161 | nA/V | - | 4.0 | - | ff_125_3v6, ss_m40_3v0, tt | PASS |
 | bias | compliance_vmax | schematic | 2.875 | 3.15 | 3.4 | V | 1.5 | - | - (the adder's IBIAS diode sits at 0.5-0.9 V; ours: 0.6 V above it) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
 | bias | compliance_vmax | pex | 2.875 | 3.15 | 3.4 | V | 1.5 | - | - (the adder's IBIAS diode sits at 0.5-0.9 V; ours: 0.6 V above it) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| bias | startup_time | schematic | 0 | 8.234 | 22.26 | us | - | 100 | <= 100 us to within 1 % of final (fast edge and 1 ms ramp, slow and fast corners, -40 and 125 C) | ff_125_fast, ff_125_slow, ff_m40_fast, ff_m40_slow, ss_125_fast, ss_125_slow, ss_m40_fast, ss_m40_slow, tt_27_fast, tt_27_slow | PASS |
-| bias | startup_time | pex | 0 | 19.49 | 24.54 | us | - | 100 | <= 100 us to within 1 % of final (fast edge and 1 ms ramp, slow and fast corners, -40 and 125 C) | ff_125_fast, ff_125_slow, ff_m40_fast, ff_m40_slow, ss_125_fast, ss_125_slow, ss_m40_fast, ss_m40_slow, tt_27_fast, tt_27_slow | PASS |
-| bias | startup_ic_time | schematic | 8.941 | 18.35 | 22.39 | us | - | 100 | no stuck zero-current state; <= 100 us | ff_125, ff_m40, ss_125, ss_m40, tt_27 | PASS |
-| bias | startup_ic_time | pex | 8.14 | 21.14 | 24.96 | us | - | 100 | no stuck zero-current state; <= 100 us | ff_125, ff_m40, ss_125, ss_m40, tt_27 | PASS |
-| bias | dc_sweep_iout_min | schematic | 467 | 495.2 | 518.9 | nA | 425 | - | no stuck zero-current state (DC sweep) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| bias | dc_sweep_iout_min | pex | 466.9 | 495.2 | 518.9 | nA | 425 | - | no stuck zero-current state (DC sweep) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| bias | startup_branch_current | schematic | 1.23 | 3.014 | 6.891 | nA | - | 10 | (near) no current once running (ours: under 1 % of the block's 1 uA) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| bias | idd | schematic | 0.9382 | 0.9986 | 1.053 | uA | - | 1.2 | about 1.0-1.1 uA typical for the bias block (chip <= 4 uA over corners) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| bias | idd | pex | 0.9376 | 0.9982 | 1.053 | uA | - | 1.2 | about 1.0-1.1 uA typical for the bias block (chip <= 4 uA over corners) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
-| bias | mc_mean | schematic | 495.7 | 495.7 | 495.7 | nA | 425 | 575 | Monte Carlo of the output current (fixed seed): mean | tt | PASS |
+| bias | startup_time | schematic | 0 | 8.465 | 21.87 | us | - | 100 | <= 100 us to within 1 % of final (fast edge and 1 ms ramp, slow and fast corners, -40 and 125 C) | ff_125_fast, ff_125_slow, ff_m40_fast, ff_m40_slow, ss_125_fast, ss_125_slow, ss_m40_fast, ss_m40_slow, tt_27_fast, tt_27_slow | PASS |
+| bias | startup_time | pex | 0 | 11.6 | 24.86 | us | - | 100 | <= 100 us to within 1 % of final (fast edge and 1 ms ramp, slow and fast corners, -40 and 125 C) | ff_125_fast, ff_125_slow, ff_m40_fast, ff_m40_slow, ss_125_fast, ss_125_slow, ss_m40_fast, ss_m40_slow, tt_27_fast, tt_27_slow | PASS |
+| bias | startup_ic_time | schematic | 9.24 | 18.6 | 22.12 | us | - | 100 | no stuck zero-current state; <= 100 us | ff_125, ff_m40, ss_125, ss_m40, tt_27 | PASS |
+| bias | startup_ic_time | pex | 4.64 | 21.29 | 25.05 | us | - | 100 | no stuck zero-current state; <= 100 us | ff_125, ff_m40, ss_125, ss_m40, tt_27 | PASS |
+| bias | dc_sweep_iout_min | schematic | 467.1 | 495.3 | 519.1 | nA | 425 | - | no stuck zero-current state (DC sweep) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | dc_sweep_iout_min | pex | 467.1 | 495.3 | 519.1 | nA | 425 | - | no stuck zero-current state (DC sweep) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | startup_branch_current | schematic | 1.23 | 3.011 | 6.891 | nA | - | 10 | (near) no current once running (ours: under 1 % of the block's 1 uA) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | idd | schematic | 0.9412 | 1.003 | 1.061 | uA | - | 1.2 | about 1.0-1.1 uA typical for the bias block (chip <= 4 uA over corners) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | idd | pex | 0.9412 | 1.003 | 1.061 | uA | - | 1.2 | about 1.0-1.1 uA typical for the bias block (chip <= 4 uA over corners) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
+| bias | mc_mean | schematic | 495.9 | 495.9 | 495.9 | nA | 425 | 575 | Monte Carlo of the output current (fixed seed): mean | tt | PASS |
 | bias | mc_mean | pex | 496 | 496 | 496 | nA | 425 | 575 | Monte Carlo of the output current (fixed seed): mean | tt | PASS |
-| bias | mc_sigma | schematic | 0.9253 | 0.9253 | 0.9253 | % | - | 3 | Monte Carlo of the output current (fixed seed): sigma (ours: 3 sigma inside 10 %) | tt | PASS |
-| bias | mc_sigma | pex | 1.004 | 1.004 | 1.004 | % | - | 3 | Monte Carlo of the output current (fixed seed): sigma (ours: 3 sigma inside 10 %) | tt | PASS |
-| bias | hand_vs_sim | schematic | -0.835 | -0.036 | 2.277 | % | -20 | 20 | hand vs simulated current within 20 % | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| bias | loop_pm | schematic | 81.95 | 89.11 | 92.46 | deg | 45 | - | - (ours: a stable reference; the loop is the block's only local feedback) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| bias | mc_sigma | schematic | 0.925 | 0.925 | 0.925 | % | - | 3 | Monte Carlo of the output current (fixed seed): sigma (ours: 3 sigma inside 10 %) | tt | PASS |
+| bias | mc_sigma | pex | 0.6733 | 0.6733 | 0.6733 | % | - | 3 | Monte Carlo of the output current (fixed seed): sigma (ours: 3 sigma inside 10 %) | tt | PASS |
+| bias | hand_vs_sim | schematic | -0.821 | -0.013 | 2.32 | % | -20 | 20 | hand vs simulated current within 20 % | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| bias | loop_pm | schematic | 81.82 | 89.01 | 92.38 | deg | 45 | - | - (ours: a stable reference; the loop is the block's only local feedback) | ff_125_3v6, ss_m40_3v0, tt | PASS |
 | bias | drc_errors | layout | 0 | 0 | 0 | count | - | 0 | 0 | - | PASS |
 | bias | lvs | layout | match | match | match | - | match | match | match | - | PASS |
 | bias | gates_outside_ring_p | layout | 0 | 0 | 0 | count | - | 0 | 0 (guard rings) | - | PASS |
