@@ -9,7 +9,9 @@
 # (0.160 mm2); below the adder it made 0.360 mm2 (measured on main).
 # Their supplies and the bias current (the reference's IOUT -> the adder's
 # IBIAS) are on the spine's Metal3 columns, IBIAS (the adder's termination, a
-# high-impedance node) kept off the supply columns.
+# high-impedance node) kept off the supply columns. The reference's columns
+# are grouped as in its own block: the nets that follow VDD (PC PG VB X VDD,
+# Z) apart from those that follow VSS (VSS A A1 B S2 D2 DF), Y between.
 uses adder bias
 
 case adder_top {
@@ -17,9 +19,11 @@ case adder_top {
     # drawing the reference's case draws its cells and lists them in ::bias_insts
     namespace eval :: [dict get $::cases bias]
     set insts {}
-    # bottom to top: the resistor, the NMOS arrays, then the PMOS ones (as in
-    # the reference's own block, where the NMOS face the spine from the right)
-    foreach name {R NA NF NCC NS1 PA PS PCP PCB} {
+    # bottom to top: the resistor, the NMOS arrays, the start-up's, then the
+    # cells on PG and PC together (NS1, NC, PA, PO) and the output cascode
+    # PCO, so that PG's and PC's columns are short (blocks/bias/README.md:
+    # a net that follows VDD must not run beside one that follows VSS)
+    foreach name {R NA NF NCC NSU PS PCP NS1 NC PA PO PCO} {
         set i [lsearch -inline -index 0 $::bias_insts $name]
         lassign $i inst c side map
         # the reference's output is the adder's bias input
@@ -29,5 +33,5 @@ case adder_top {
     }
     lappend insts [list A $a R {VDD VDD VSS VSS VIN1 VIN1 VIN2 VIN2 VREF VREF VOUT VOUT IBIAS IBIAS}]
     emsoma::block adder_top [list ports {VDD VSS VIN1 VIN2 VREF VOUT} pitch 0.55 compact 1 \
-        order {L {- IBIAS - PC PG A B S2 Y VSS VDD} R {- IBIAS - VDD VSS}} insts $insts]
+        order {L {PC PG VB X VDD Z Y VSS A A1 B S2 D2 DF - IBIAS -} R {- IBIAS - VDD VSS}} insts $insts]
 }

@@ -25,7 +25,7 @@ fault f_top_short_vin {
 fault f_top_open_ibias {
     cell   adder_top
     expect lvs
-    plant  { emsoma::fault_open $contract BPA_IOUT }
+    plant  { emsoma::fault_open $contract BPCO_IOUT }
 }
 
 # A spacing cut: a Metal3 square 0.10 um from the VOUT pin (M3.b 0.21).
