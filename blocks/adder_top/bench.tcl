@@ -10,7 +10,7 @@
 # the reference's IOUT and the adder's IBIAS (subcircuit adder_top only: the
 # line "XB VDD VSS IBIAS bias" becomes "XB VDD VSS IBIASB bias" + "VMIB IBIASB
 # IBIAS 0"; in the extraction, where the reference's cells sit in the top, the
-# same at the IOUT pin of its output array bias_pa), so the current the
+# same at the IOUT pin of its cell with that pin, bias_pco), so the current the
 # reference gives the adder is read as i(v.xt.vmib) in every view.
 #
 #   linearity   nonlinearity, gain error of each input, virtual ground, output
@@ -106,30 +106,35 @@ proc top_call {pins} {
 # IBIAS (inside subcircuit adder_top): at the one instance of subcircuit bias
 # (the schematic), or, in the extraction, where the layout places the
 # reference's cells in the top itself (blocks/adder_top/layout.tcl), at the
-# IOUT pin of the one instance of its output array, subcircuit bias_pa.
+# IOUT pin of the one instance, placed in adder_top, of a reference's cell
+# that has that pin (the output cascode's array, subcircuit bias_pco; before
+# the redesign the output array bias_pa).
 proc probed {text file name} {
     set lines {}; set in 0; set hit 0
-    # the pin position of IOUT on the output array's subcircuit line, if any
-    set pa -1
-    if {[regexp -nocase -line {^\.subckt\s+bias_pa\s+(.*)$} $text -> pins]} {
-        set pa [lsearch -exact [string toupper [regexp -all -inline {\S+} $pins]] IOUT]
+    # the reference's cells with a pin IOUT, and that pin's position
+    set iout {}
+    foreach {- c pins} [regexp -all -nocase -line -inline {^\.subckt\s+(bias_\S+)\s+(.*)$} $text] {
+        set k [lsearch -exact [string toupper [regexp -all -inline {\S+} $pins]] IOUT]
+        if {$k >= 0} { dict set iout [string tolower $c] $k }
     }
     foreach l [split $text \n] {
         if {[regexp -nocase {^\.subckt\s+adder_top\s} $l]} { set in 1 }
         if {$in && [regexp -nocase {^\.ends} $l]} { set in 0 }
+        set t [regexp -all -inline {\S+} $l]
+        set c [string tolower [lindex $t end]]
         # (Magic may append ports to the placed cell for nets the parent's
         # shapes couple to: XB VDD VSS IBIAS B/PG B/PC B/VB bias; IOUT stays third)
         if {$in && [regexp -nocase {^(X\S+ \S+ \S+ )(\S+)((?: \S+)* bias)\s*$} $l -> a n b]} {
             set l "$a${n}B$b\nVMIB ${n}B $n 0"; incr hit
-        } elseif {$in && $pa >= 0 && [regexp -nocase {^X\S+\s.*\sbias_pa\s*$} $l]} {
-            set t [regexp -all -inline {\S+} $l]
-            set n [lindex $t [expr {$pa + 1}]]
-            lset t [expr {$pa + 1}] ${n}B
+        } elseif {$in && [regexp -nocase {^X} $l] && [dict exists $iout $c]} {
+            set k [expr {[dict get $iout $c] + 1}]
+            set n [lindex $t $k]
+            lset t $k ${n}B
             set l "[join $t]\nVMIB ${n}B $n 0"; incr hit
         }
         lappend lines $l
     }
-    if {$hit != 1} { die "adder_top bench: the reference's output (one instance of subcircuit bias, or of its output array bias_pa) not found in adder_top of $file" }
+    if {$hit != 1} { die "adder_top bench: the reference's output (one instance of subcircuit bias, or of its cell with pin IOUT: [dict keys $iout]) found $hit times in adder_top of $file, not once" }
     set f [file join $::build benches $::blk $name]
     writefile $f [join $lines \n]
     return $f
