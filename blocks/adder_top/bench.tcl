@@ -74,6 +74,20 @@ set startup_probe v.xt.vmib
 #      at ss, -40 C; D runs it (51 s), and so do gear trtol 1 itl4 100 chgtol
 #      1e-15, A with reltol 5e-4 and A with abstol 1e-13, all four settling
 #      VOUT in 142.9-143.1 us (measured by hand on the bench's deck)
+#   E  A with rshunt 1e13 (the decks' 1e12 overridden): with the adder of the
+#      wells merge and the redesigned reference, A, B, C, D all stop at ss,
+#      -40 C on the schematic, on the adder's own nodes (xs1/xs2 nbu stacks'
+#      inner node m, as GN rises and the stacks turn on from the bottom, at
+#      51.6 us; C at 40 us on an isolbox diode); so did twelve other settings
+#      (reltol 5e-4, abstol 1e-13, trtol 1 or 3, chgtol 1e-14, maxord 2,
+#      vntol 1e-7, gmin 1e-13, klu, tmax 20n or 0.1u, tstep 0.25u or 1u, trap
+#      xmu 0.2). An ideal current source replaying the reference's own IOUT
+#      waveform stops the same way (28.6 us), a plain 5-18 us ramp to 467 nA
+#      does not: the stall is the adder's, set off by the shape of its bias
+#      current's arrival. E runs it (13 s). Its operating point equals the
+#      decks' (1.3865 V with rshunt 1e12 or 1e13); the transient parks 1.4 mV
+#      above it from 120 us on (a node held only by leakage), inside the
+#      2.0 mV band but not settled to it: a finding for the adder.
 # So each corner tries the setting measured to run it first, the others after
 # it (each stopped after startup_timeout s of wall time); the row's detail
 # names the one used.
@@ -81,8 +95,11 @@ set su_A ".option method=gear trtol=2 itl4=100 chgtol=1e-15"
 set su_B ".option method=gear trtol=2"
 set su_C ".option method=trap trtol=2"
 set su_D ".option method=gear trtol=2 itl4=100 chgtol=1e-16"
+set su_E ".option method=gear trtol=2 itl4=100 chgtol=1e-15 rshunt=1e13"
 proc su_options {corner} {
-    return [expr {$corner eq "ff_125_3v6" ? [list $::su_B $::su_A $::su_C $::su_D] : [list $::su_A $::su_B $::su_C $::su_D]}]
+    if {$corner eq "ff_125_3v6"} { return [list $::su_B $::su_A $::su_C $::su_D $::su_E] }
+    if {$corner eq "ss_m40_3v0" && $::view eq "schematic"} { return [list $::su_E $::su_A $::su_B $::su_C $::su_D] }
+    return [list $::su_A $::su_B $::su_C $::su_D $::su_E]
 }
 proc startup_at {corner args} {
     set ::startup_options [su_options $corner]
