@@ -30,10 +30,14 @@ and extraction), never from this table.
   its own folder, right of the spine; the reference's cells (the same arrays
   and resistor its own case draws, `::bias_insts`) stacked in one column left
   of the spine, beside the adder; routed by `emsoma::block`. Bounding box
-  599.8 x 232.9 um = 0.140 mm2 (0.360 with the reference as a block below
-  the adder; as a block beside it, 201.5 x 100 um would stay empty; row
-  `area`, written by the structure step from the GDS; brief 0.04 mm2).
-- Kit DRC, full deck: 0 markers. LVS against `adder_top.sch`: match, 372
+  595.7 x 243.6 um = 0.145 mm2 with the redesigned reference and the wells
+  merge's adder (the adder 475.6 x 236.4 um; the reference's column, bottom
+  to top R NA NF NCC NSU PS PCP NS1 NC PA PO PCO, 101.4 um wide and 220.3 um
+  high; the compact floorplan as first drawn was 599.8 x 232.9 um = 0.140
+  mm2; 0.360 with the reference as a block below the adder; as a block
+  beside it, 201.5 x 100 um would stay empty; row `area`, written by the
+  structure step from the GDS; brief 0.04 mm2).
+- Kit DRC, full deck: 0 markers. LVS against `adder_top.sch`: match, 399
   devices, pins and sizes. The flat LVS names a net by its label alone, so the
   reference netlist keeps the placed blocks' own net names
   (`flow/common.tcl`, `sim_to_cdl`).
@@ -55,8 +59,10 @@ faults), with the top in the deck (`XT VDD 0 VIN1 VIN2 VREF VOUT adder_top`,
 pin order from the netlist) and no ideal IBIAS source (`::ideal_ibias 0`).
 In the bench's copy of each netlist a zero-volt source VMIB sits between the
 reference's IOUT and the adder's IBIAS (`XB VDD VSS IBIAS bias` becomes
-`XB VDD VSS IBIASB bias` + `VMIB IBIASB IBIAS 0`): the reference's current
-is `i(v.xt.vmib)` on the schematic and on the extraction alike.
+`XB VDD VSS IBIASB bias` + `VMIB IBIASB IBIAS 0`; in the extraction, where
+the reference's cells sit in the top, the same at the IOUT pin of the one
+placed cell that has it, the output cascode's `bias_pco`): the reference's
+current is `i(v.xt.vmib)` on the schematic and on the extraction alike.
 
 - linearity (both inputs together and each alone, 0.3-3.0 V): nonlinearity,
   gain error of each input, virtual ground, output span, supply current of the
@@ -84,13 +90,25 @@ sf_27_3v3 and fs_27_3v3 are not run (about 90 s of ngspice CPU each; measured
 once, every row passed there close to tt: bench.tcl says what).
 
 Start-up integration: no one setting runs every corner (measured; bench.tcl
-lists the CPU seconds). Gear with trtol 2, itl4 100, chgtol 1e-15 (the setting
-of docs/kit-notes.md) runs tt and ss, -40 C in both views but stalls at ff,
-125 C on the schematic (1e-18 s steps until the time limit) and stops at
-3.9 us there on the extraction; plain gear with trtol 2 runs ff, 125 C and
-stops on an isolbox diode at ss, -40 C. Each corner tries the setting measured
-to run it first and the other after it (each stopped after 300 s); the row's
-detail names the one used.
+lists the CPU seconds and the settings tried). A: gear with trtol 2, itl4 100,
+chgtol 1e-15 (the setting of docs/kit-notes.md) runs tt in both views and ss,
+-40 C on the extraction, but stalls at ff, 125 C on the schematic (1e-18 s
+steps until the time limit) and stops at 3.9 us there on the extraction; B:
+plain gear with trtol 2 runs ff, 125 C and stops on an isolbox diode at ss,
+-40 C; C (trap, trtol 2) and D (A with chgtol 1e-16) were added for the
+redesigned reference. E (A with rshunt 1e13 instead of the decks' 1e12) is
+the only one measured to run the schematic at ss, -40 C with the wells
+merge's adder and the redesigned reference: A-D and twelve other settings
+stop at 51.6 us on the adder's nbu stacks (inner node m, as GN rises and
+the stacks turn on from the bottom). An ideal current source that replays
+the reference's own IOUT waveform stops the same way (at 28.6 us); a plain
+5-18 us ramp to 467 nA does not: the stall is the adder's, set off by the
+shape of its bias current's arrival. E's operating point is the decks'
+(1.3865 V with either rshunt), but its transient parks 1.4 mV above it from
+120 us on (an adder node held only by leakage): inside the 2.0 mV band, not
+settled to it. Each corner tries the setting measured to run it first and
+the others after it (each stopped after 300 s); the row's detail names the
+one used.
 
 ## Schematic faults (`tests/cases/schfaults_adder_top.tcl`)
 
@@ -107,26 +125,29 @@ every integration setting.
 
 ## What is not met (why issue 7 stays open)
 
-Measured with the short form on the compact floorplan (the summary has
-today's figures; on the first floorplan, 0.360 mm2, they were PSRR 21.2 /
-20.3 / 21.1 dB and settle_rise 55.5 us at ff):
+Measured with the short form on the compact floorplan with the redesigned
+reference (blocks/bias/README.md: cascoded core, output cascode, no tuned
+MCB; the summary has today's figures). Before the redesign, on this
+floorplan: PSRR at 10 kHz 22.3 / 21.4 / 22.1 dB on the extraction and
+settle_rise 54.7 us at ff (on the first floorplan, 0.360 mm2, PSRR 21.2 /
+20.3 / 21.1 dB and settle_rise 55.5 us at ff).
 
-- **PSRR at 10 kHz on the extraction**: 22.3 / 21.4 / 22.1 dB at tt / ss /
-  ff against 25 dB; on the schematic at ff, 125 C 24.9 dB (tt 30.5, ss 31.6).
-  The reference's IOUT carries the supply's ripple into the adder's IBIAS,
-  whose sensitivity to VOUT is about 1.75 mV/nA at 10 kHz; the adder alone
-  with an ideal IBIAS has 27.4 dB on the schematic at ff and 26.1-26.7 dB on
-  its extraction. The fix is the reference's supply coupling (being worked on
-  in parallel).
-- **Settling on the extraction at ff, 125 C**: settle_rise 54.7 us against
-  50 (tt 48.7, ss 46.7; schematic at ff 44.9). On the first floorplan the
-  rising step rang (10 % overshoot at 40 us) and left a slow tail of about
-  1 mV decaying from 60 to 100 us, while the reference's current into IBIAS
-  stayed within 0.03 nA during the step: the tail is the adder's. The adder
-  alone on its own extraction settles in 48.5 us at ff (1.5 us of margin).
-- **Area**: 0.140 mm2 against the brief's 0.04 mm2 (row area; the limit is
-  the brief's until a written reason sets another), which cannot hold even
+- **PSRR at 10 kHz** now passes: 42.2 / 41.4 / 37.7 dB at tt / ss / ff on
+  the schematic, 34.4 / 33.5 / 34.5 dB on the extraction (limit 25). On the
+  schematic the same adder with the previous reference reads 35.1 / 37.0 /
+  29.3 dB and with an ideal IBIAS 43.1 / 42.4 / 38.4 dB (the reference now
+  costs 0.7-1.0 dB; it cost 5.4-9.1). Those two by hand with VDD ac 1, VREF
+  0.75 V through 1 kohm, VIN1 = VIN2 = 1.65 V, CL 0.5 pF, a deck that gives
+  the bench's own figures with the redesigned reference.
+- **Settling on the extraction at ff, 125 C** now passes: settle_rise 42.3
+  us (tt 42.7, ss 40.7; schematic at ff 41.9; limit 50).
+- **Start-up at ss, -40 C on the schematic** runs only with setting E (above):
+  103.6 us against 150, the transient parking 1.4 mV above the operating
+  point. The stall of the other settings is the adder's (an ideal source
+  replaying the reference's current stalls too).
+- **Area**: 0.145 mm2 against the brief's 0.04 mm2 (row area, limit 0.15
+  with its written reason in spec.yaml), which cannot hold even
   the rppd arrays (453 segments at the minimum 0.9 um pitch: about 0.039
   mm2). It is the adder's layout (0.107 mm2, blocks/adder/README.md says
-  where it goes) plus the reference's cells (0.011 mm2 of cells in a column
-  110 um wide, 41 um of it empty above them) and the top's spine (15 um).
+  where it goes) plus the reference's cells (a column 101.4 um wide left
+  of the spine, 16 um lower than the adder) and the top's spine (15 um).

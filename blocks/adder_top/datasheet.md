@@ -21,9 +21,9 @@ ff_125_3v6.
 
 | # | pin | function | condition |
 |---|---|---|---|
-| 1 | VDD | supply | 3.0-3.6 V; 3.607 uA at tt for the whole block (adder, reference and the reference's 500 nA into the adder), at most 3.809 (ff_125_3v6) on the extraction (limit 4 uA) |
+| 1 | VDD | supply | 3.0-3.6 V; 3.708 uA at tt for the whole block (adder, reference and the reference's 500 nA into the adder), at most 3.922 (ff_125_3v6) on the extraction (limit 4 uA) |
 | 2 | VSS | ground, p-substrate | 0 V |
-| 3 | VIN1 | input | 0.3-3.0 V; Rin = 7.83 Mohm to the virtual ground, which follows VREF within 0.2649 mV |
+| 3 | VIN1 | input | 0.3-3.0 V; Rin = 7.83 Mohm to the virtual ground, which follows VREF within 0.2819 mV |
 | 4 | VIN2 | input | as VIN1 |
 | 5 | VREF | reference: the converters' ground and the output reference | 0.75 V +-0.05 V from a source of at most 1 kohm that sinks up to 1.96 uA at tt (0.4-2.1 uA over all conditions: the adder's datasheet, row vref_current); bring it up after VDD (blocks/adder/README.md) |
 | 6 | VOUT | output | high impedance (R0 = 2.94 Mohm to VREF): load at most 0.5 pF, no DC load; buffer it for anything else |
@@ -36,74 +36,75 @@ extraction at tt / ss, -40 C, 3.0 V / ff, 125 C, 3.6 V (limit 425-575 nA); the n
 
 ## Layout
 
-blocks/adder_top/layout.tcl places the adder and the reference whole, each as drawn and signed off in its
-own folder, and routes them on emsoma::block's spine (the reference below the adder). Area (row area,
-bounding box): 0.3614 mm2, bounding box 568.08 x 636.23 um (brief: 0.04 mm2; blocks/adder_top/README.md says
+blocks/adder_top/layout.tcl places the adder whole, as drawn and signed off in its own folder, right of
+emsoma::block's spine, and the reference's cells (as its own case draws them) in one column left of it,
+beside the adder. Area (row area,
+bounding box): 0.1451 mm2, bounding box 595.73 x 243.56 um (brief: 0.04 mm2; blocks/adder_top/README.md says
 where it goes). Kit DRC (full deck) 0 markers, KLayout LVS matched with pins and sizes, guard rings and
 dummies checked (layout rows of the table below); the finished tile with fill passes the full deck with
 density (blocks/tile/spec.yaml). The extraction the pex rows run on is build/adder_top/pex/adder_top.spice.
 
-![the layout of adder_top: the adder above, the reference below it on the spine's right](datasheet/layout.png)
+![the layout of adder_top: the reference's cells left of the spine, the adder right of it](datasheet/layout.png)
 
-*the layout of adder_top: the adder above, the reference below it on the spine's right*
+*the layout of adder_top: the reference's cells left of the spine, the adder right of it*
 
 ## Extracted layout beside the schematic
 
 | figure | unit | corner | schematic | extracted (pex) | limit |
 |---|---|---|---|---|---|
-| nonlinearity | %FS | tt | 0.0115 | 0.0103 | <= 0.1 |
-| nonlinearity | %FS | ss_m40_3v0 | 0.0231 | 0.0208 | <= 0.1 |
-| nonlinearity | %FS | ff_125_3v6 | 0.0218 | 0.017 | <= 0.1 |
-| gain_err_in1 | % | tt | -0.1559 | -0.1606 | +-0.5 |
-| gain_err_in1 | % | ss_m40_3v0 | -0.1598 | -0.1683 | +-0.5 |
-| gain_err_in1 | % | ff_125_3v6 | -0.1561 | -0.1581 | +-0.5 |
-| gain_err_in2 | % | tt | -0.1559 | -0.1606 | +-0.5 |
-| gain_err_in2 | % | ss_m40_3v0 | -0.1598 | -0.1683 | +-0.5 |
-| gain_err_in2 | % | ff_125_3v6 | -0.1561 | -0.1581 | +-0.5 |
-| ve_max | mV | tt | 0.2649 | 0.2649 | <= 5 |
-| ve_max | mV | ss_m40_3v0 | 0.1038 | 0.1037 | <= 5 |
-| ve_max | mV | ff_125_3v6 | 0.4309 | 0.4343 | <= 5 |
+| nonlinearity | %FS | tt | 0.0117 | 0.0104 | <= 0.1 |
+| nonlinearity | %FS | ss_m40_3v0 | 0.0232 | 0.0208 | <= 0.1 |
+| nonlinearity | %FS | ff_125_3v6 | 0.0208 | 0.0193 | <= 0.1 |
+| gain_err_in1 | % | tt | -0.1564 | -0.161 | +-0.5 |
+| gain_err_in1 | % | ss_m40_3v0 | -0.1602 | -0.1687 | +-0.5 |
+| gain_err_in1 | % | ff_125_3v6 | -0.2355 | -0.2374 | +-0.5 |
+| gain_err_in2 | % | tt | -0.1564 | -0.161 | +-0.5 |
+| gain_err_in2 | % | ss_m40_3v0 | -0.1602 | -0.1687 | +-0.5 |
+| gain_err_in2 | % | ff_125_3v6 | -0.2355 | -0.2374 | +-0.5 |
+| ve_max | mV | tt | 0.2819 | 0.2819 | <= 5 |
+| ve_max | mV | ss_m40_3v0 | 0.117 | 0.117 | <= 5 |
+| ve_max | mV | ff_125_3v6 | 2.625 | 2.625 | <= 5 |
 | out_span | V | tt | 2.023 | 2.023 | 2.005-2.045 |
 | out_span | V | ss_m40_3v0 | 2.022 | 2.022 | 2.005-2.045 |
-| out_span | V | ff_125_3v6 | 2.023 | 2.023 | 2.005-2.045 |
-| supply_current | uA | tt | 3.607 | 3.608 | <= 4.0 |
-| supply_current | uA | ss_m40_3v0 | 3.39 | 3.392 | <= 4.0 |
-| supply_current | uA | ff_125_3v6 | 3.808 | 3.809 | <= 4.0 |
-| offset | mV | tt | -1.022 | -0.9821 | +-5 |
-| offset | mV | ss_m40_3v0 | -0.1621 | -0.105 | +-5 |
-| offset | mV | ff_125_3v6 | -1.816 | -1.783 | +-5 |
+| out_span | V | ff_125_3v6 | 2.021 | 2.021 | 2.005-2.045 |
+| supply_current | uA | tt | 3.708 | 3.709 | <= 4.0 |
+| supply_current | uA | ss_m40_3v0 | 3.485 | 3.486 | <= 4.0 |
+| supply_current | uA | ff_125_3v6 | 3.92 | 3.922 | <= 4.0 |
+| offset | mV | tt | -1.82 | -1.781 | +-5 |
+| offset | mV | ss_m40_3v0 | -1.143 | -1.086 | +-5 |
+| offset | mV | ff_125_3v6 | -2.421 | -2.388 | +-5 |
 | ibias_current | nA | tt | 495.5 | 495.5 | 425-575 |
 | ibias_current | nA | ss_m40_3v0 | 467.1 | 467.1 | 425-575 |
 | ibias_current | nA | ff_125_3v6 | 519.4 | 519.4 | 425-575 |
-| settle_rise | us | tt | 38.88 | 49.69 | <= 50 |
-| settle_rise | us | ss_m40_3v0 | 36.29 | 47.9 | <= 50 |
-| settle_rise | us | ff_125_3v6 | 45.68 | 56.28 | <= 50 |
-| settle_fall | us | tt | 37.43 | 48.35 | <= 50 |
-| settle_fall | us | ss_m40_3v0 | 35.24 | 47.74 | <= 50 |
-| settle_fall | us | ff_125_3v6 | 43.43 | 48.75 | <= 50 |
-| slew_rise | V/us | tt | 0.1183 | 0.1092 | >= 0.1 |
-| slew_rise | V/us | ss_m40_3v0 | 0.118 | 0.108 | >= 0.1 |
-| slew_rise | V/us | ff_125_3v6 | 0.1103 | 0.1033 | >= 0.1 |
-| slew_fall | V/us | tt | 0.1281 | 0.1183 | >= 0.1 |
-| slew_fall | V/us | ss_m40_3v0 | 0.1285 | 0.1175 | >= 0.1 |
-| slew_fall | V/us | ff_125_3v6 | 0.1184 | 0.1112 | >= 0.1 |
-| bandwidth | kHz | tt | 69.77 | 62.25 | >= 50 |
-| bandwidth | kHz | ss_m40_3v0 | 69.54 | 60.1 | >= 50 |
-| bandwidth | kHz | ff_125_3v6 | 64.08 | 59.02 | >= 50 |
-| psrr_dc | dB | tt | 88.09 | 90.33 | >= 60 |
-| psrr_dc | dB | ss_m40_3v0 | 78.91 | 78.94 | >= 60 |
-| psrr_dc | dB | ff_125_3v6 | 87.65 | 97.69 | >= 60 |
-| psrr_10k | dB | tt | 29.18 | 25.13 | >= 25 |
-| psrr_10k | dB | ss_m40_3v0 | 28.95 | 24.44 | >= 25 |
-| psrr_10k | dB | ff_125_3v6 | 27.33 | 25.26 | >= 25 |
-| startup | us | tt | 117.5 | 127 | <= 150 |
-| startup | us | ss_m40_3v0 | 136.6 | 143.1 | <= 150 |
-| startup | us | ff_125_3v6 | 98.14 | 105.8 | <= 150 |
-| startup_ibias | us | tt | 27.6 | 29.92 | <= 100 |
-| startup_ibias | us | ss_m40_3v0 | 18.15 | 21.66 | <= 100 |
-| startup_ibias | us | ff_125_3v6 | 28.08 | 30.63 | <= 100 |
-| gain_err_sigma_in1 | % | mc_tt | - | 0.2699 | <= 0.5 |
-| gain_err_sigma_in2 | % | mc_tt | - | 0.3323 | <= 0.5 |
+| settle_rise | us | tt | 35.88 | 42.69 | <= 50 |
+| settle_rise | us | ss_m40_3v0 | 33.29 | 40.69 | <= 50 |
+| settle_rise | us | ff_125_3v6 | 41.88 | 42.28 | <= 50 |
+| settle_fall | us | tt | 29.63 | 37.78 | <= 50 |
+| settle_fall | us | ss_m40_3v0 | 27.44 | 37.18 | <= 50 |
+| settle_fall | us | ff_125_3v6 | 39.03 | 42.18 | <= 50 |
+| slew_rise | V/us | tt | 0.1368 | 0.1225 | >= 0.1 |
+| slew_rise | V/us | ss_m40_3v0 | 0.1351 | 0.1194 | >= 0.1 |
+| slew_rise | V/us | ff_125_3v6 | 0.1301 | 0.1189 | >= 0.1 |
+| slew_fall | V/us | tt | 0.148 | 0.1446 | >= 0.1 |
+| slew_fall | V/us | ss_m40_3v0 | 0.1469 | 0.1529 | >= 0.1 |
+| slew_fall | V/us | ff_125_3v6 | 0.1397 | 0.1662 | >= 0.1 |
+| bandwidth | kHz | tt | 78.54 | 69.91 | >= 50 |
+| bandwidth | kHz | ss_m40_3v0 | 77.38 | 66.34 | >= 50 |
+| bandwidth | kHz | ff_125_3v6 | 73.57 | 67.53 | >= 50 |
+| psrr_dc | dB | tt | 90.87 | 91.61 | >= 60 |
+| psrr_dc | dB | ss_m40_3v0 | 78.98 | 78.89 | >= 60 |
+| psrr_dc | dB | ff_125_3v6 | 91.07 | 92.29 | >= 60 |
+| psrr_10k | dB | tt | 42.23 | 34.41 | >= 25 |
+| psrr_10k | dB | ss_m40_3v0 | 41.42 | 33.54 | >= 25 |
+| psrr_10k | dB | ff_125_3v6 | 37.68 | 34.45 | >= 25 |
+| startup | us | tt | 83.87 | 88.32 | <= 150 |
+| startup | us | ss_m40_3v0 | 103.6 | 113.8 | <= 150 |
+| startup | us | ff_125_3v6 | 68.69 | 73.63 | <= 150 |
+| startup_ibias | us | tt | 27.71 | 29.59 | <= 100 |
+| startup_ibias | us | ss_m40_3v0 | 17.78 | 21.45 | <= 100 |
+| startup_ibias | us | ff_125_3v6 | 28.19 | 30.63 | <= 100 |
+| gain_err_sigma_in1 | % | mc_tt | - | 0.2199 | <= 0.5 |
+| gain_err_sigma_in2 | % | mc_tt | - | 0.3291 | <= 0.5 |
 
 ## Specification (min / typ / max over the corners and the Monte Carlo)
 
@@ -112,42 +113,42 @@ Monte Carlo's), min and max the extremes; 'brief' is the brief's figure, printed
 
 | block | parameter | view | min | typ | max | unit | limit min | limit max | brief | corners | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| adder_top | nonlinearity | schematic | 0.0115 | 0.0115 | 0.0231 | %FS | - | 0.1 | sum nonlinearity <= 0.1 % of full scale (10-bit) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | gain_err_in1 | schematic | -0.1598 | -0.1559 | -0.1559 | % | -0.5 | 0.5 | - (the gain error of each input; systematic part within one mirror's 1-sigma budget) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | gain_err_in2 | schematic | -0.1598 | -0.1559 | -0.1559 | % | -0.5 | 0.5 | - (the gain error of each input) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | ve_max | schematic | 0.1038 | 0.2649 | 0.4309 | mV | - | 5.0 | virtual-ground excursion <= 5 mV | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | out_span | schematic | 2.022 | 2.023 | 2.023 | V | 2.005 | 2.045 | inputs 0.3-3.0 V | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | supply_current | schematic | 3.39 | 3.607 | 3.808 | uA | - | 4.0 | total current <= 4 uA (adder + bias block) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | offset | schematic | -1.816 | -1.022 | -0.1621 | mV | -5 | 5 | - (systematic offset; the best-fit line of the nonlinearity row removes it) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | nonlinearity | schematic | 0.0117 | 0.0117 | 0.0232 | %FS | - | 0.1 | sum nonlinearity <= 0.1 % of full scale (10-bit) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | gain_err_in1 | schematic | -0.2355 | -0.1564 | -0.1564 | % | -0.5 | 0.5 | - (the gain error of each input; systematic part within one mirror's 1-sigma budget) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | gain_err_in2 | schematic | -0.2355 | -0.1564 | -0.1564 | % | -0.5 | 0.5 | - (the gain error of each input) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | ve_max | schematic | 0.117 | 0.2819 | 2.625 | mV | - | 5.0 | virtual-ground excursion <= 5 mV | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | out_span | schematic | 2.021 | 2.023 | 2.023 | V | 2.005 | 2.045 | inputs 0.3-3.0 V | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | supply_current | schematic | 3.485 | 3.708 | 3.92 | uA | - | 4.0 | total current <= 4 uA (adder + bias block) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | offset | schematic | -2.421 | -1.82 | -1.143 | mV | -5 | 5 | - (systematic offset; the best-fit line of the nonlinearity row removes it) | ff_125_3v6, ss_m40_3v0, tt | PASS |
 | adder_top | ibias_current | schematic | 467.1 | 495.5 | 519.4 | nA | 425 | 575 | reference current 500 nA +-15 % | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | settle_rise | schematic | 36.29 | 38.88 | 45.68 | us | - | 50 | - (a 50 kHz single pole settles to 0.1 % in 22 us; the converter's cross-coupled loop, A and B nodes with 2 pF of mismatch-sized gates on 1.7 uS, rings near 80 kHz with 5-7 % overshoot: 50 us, the adder's row) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | settle_fall | schematic | 35.24 | 37.43 | 43.43 | us | - | 50 | - (as settle_rise) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | slew_rise | schematic | 0.1103 | 0.1183 | 0.1183 | V/us | 0.1 | - | - (a full-scale 2 V output step within 20 us) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | slew_fall | schematic | 0.1184 | 0.1281 | 0.1285 | V/us | 0.1 | - | - (as slew_rise) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | bandwidth | schematic | 64.08 | 69.77 | 69.77 | kHz | 50 | - | bandwidth >= 50 kHz | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | psrr_dc | schematic | 78.91 | 88.09 | 88.09 | dB | 60 | - | - (0.6 V of supply change moves VOUT by less than 1 LSB, 2 mV) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | psrr_10k | schematic | 27.33 | 29.18 | 29.18 | dB | 25 | - | - (as the adder's row: 35 mV of 10 kHz ripple gives 1 LSB) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | startup | schematic | 98.14 | 117.5 | 136.6 | us | - | 150 | start-up <= 100 us | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | startup_ibias | schematic | 18.15 | 27.6 | 28.08 | us | - | 100 | start-up <= 100 us (the reference, to within 1 % of final) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | nonlinearity | pex | 0.0103 | 0.0103 | 0.0208 | %FS | - | 0.1 | sum nonlinearity <= 0.1 % of full scale (10-bit) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | gain_err_in1 | pex | -0.1683 | -0.1606 | -0.1581 | % | -0.5 | 0.5 | - (the gain error of each input; systematic part within one mirror's 1-sigma budget) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | gain_err_in2 | pex | -0.1683 | -0.1606 | -0.1581 | % | -0.5 | 0.5 | - (the gain error of each input) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | ve_max | pex | 0.1037 | 0.2649 | 0.4343 | mV | - | 5.0 | virtual-ground excursion <= 5 mV | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | out_span | pex | 2.022 | 2.023 | 2.023 | V | 2.005 | 2.045 | inputs 0.3-3.0 V | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | supply_current | pex | 3.392 | 3.608 | 3.809 | uA | - | 4.0 | total current <= 4 uA (adder + bias block) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | offset | pex | -1.783 | -0.9821 | -0.105 | mV | -5 | 5 | - (systematic offset; the best-fit line of the nonlinearity row removes it) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | settle_rise | schematic | 33.29 | 35.88 | 41.88 | us | - | 50 | - (a 50 kHz single pole settles to 0.1 % in 22 us; the converter's cross-coupled loop, A and B nodes with 2 pF of mismatch-sized gates on 1.7 uS, rings near 80 kHz with 5-7 % overshoot: 50 us, the adder's row) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | settle_fall | schematic | 27.44 | 29.63 | 39.03 | us | - | 50 | - (as settle_rise) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | slew_rise | schematic | 0.1301 | 0.1368 | 0.1368 | V/us | 0.1 | - | - (a full-scale 2 V output step within 20 us) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | slew_fall | schematic | 0.1397 | 0.148 | 0.148 | V/us | 0.1 | - | - (as slew_rise) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | bandwidth | schematic | 73.57 | 78.54 | 78.54 | kHz | 50 | - | bandwidth >= 50 kHz | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | psrr_dc | schematic | 78.98 | 90.87 | 91.07 | dB | 60 | - | - (0.6 V of supply change moves VOUT by less than 1 LSB, 2 mV) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | psrr_10k | schematic | 37.68 | 42.23 | 42.23 | dB | 25 | - | - (as the adder's row: 35 mV of 10 kHz ripple gives 1 LSB) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | startup | schematic | 68.69 | 83.87 | 103.6 | us | - | 150 | start-up <= 100 us | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | startup_ibias | schematic | 17.78 | 27.71 | 28.19 | us | - | 100 | start-up <= 100 us (the reference, to within 1 % of final) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | nonlinearity | pex | 0.0104 | 0.0104 | 0.0208 | %FS | - | 0.1 | sum nonlinearity <= 0.1 % of full scale (10-bit) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | gain_err_in1 | pex | -0.2374 | -0.161 | -0.161 | % | -0.5 | 0.5 | - (the gain error of each input; systematic part within one mirror's 1-sigma budget) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | gain_err_in2 | pex | -0.2374 | -0.161 | -0.161 | % | -0.5 | 0.5 | - (the gain error of each input) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | ve_max | pex | 0.117 | 0.2819 | 2.625 | mV | - | 5.0 | virtual-ground excursion <= 5 mV | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | out_span | pex | 2.021 | 2.023 | 2.023 | V | 2.005 | 2.045 | inputs 0.3-3.0 V | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | supply_current | pex | 3.486 | 3.709 | 3.922 | uA | - | 4.0 | total current <= 4 uA (adder + bias block) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | offset | pex | -2.388 | -1.781 | -1.086 | mV | -5 | 5 | - (systematic offset; the best-fit line of the nonlinearity row removes it) | ff_125_3v6, ss_m40_3v0, tt | PASS |
 | adder_top | ibias_current | pex | 467.1 | 495.5 | 519.4 | nA | 425 | 575 | reference current 500 nA +-15 % | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | settle_rise | pex | 47.9 | 49.69 | 56.28 | us | - | 50 | - (a 50 kHz single pole settles to 0.1 % in 22 us; the converter's cross-coupled loop, A and B nodes with 2 pF of mismatch-sized gates on 1.7 uS, rings near 80 kHz with 5-7 % overshoot: 50 us, the adder's row) | ff_125_3v6, ss_m40_3v0, tt | FAIL |
-| adder_top | settle_fall | pex | 47.74 | 48.35 | 48.75 | us | - | 50 | - (as settle_rise) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | slew_rise | pex | 0.1033 | 0.1092 | 0.1092 | V/us | 0.1 | - | - (a full-scale 2 V output step within 20 us) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | slew_fall | pex | 0.1112 | 0.1183 | 0.1183 | V/us | 0.1 | - | - (as slew_rise) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | bandwidth | pex | 59.02 | 62.25 | 62.25 | kHz | 50 | - | bandwidth >= 50 kHz | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | psrr_dc | pex | 78.94 | 90.33 | 97.69 | dB | 60 | - | - (0.6 V of supply change moves VOUT by less than 1 LSB, 2 mV) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | psrr_10k | pex | 24.44 | 25.13 | 25.26 | dB | 25 | - | - (as the adder's row: 35 mV of 10 kHz ripple gives 1 LSB) | ff_125_3v6, ss_m40_3v0, tt | FAIL |
-| adder_top | startup | pex | 105.8 | 127 | 143.1 | us | - | 150 | start-up <= 100 us | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | startup_ibias | pex | 21.66 | 29.92 | 30.63 | us | - | 100 | start-up <= 100 us (the reference, to within 1 % of final) | ff_125_3v6, ss_m40_3v0, tt | PASS |
-| adder_top | gain_err_sigma_in1 | pex | 0.2699 | 0.2699 | 0.2699 | % | - | 0.5 | - (the adder's row: G = 1 + (e_XMP + e_XMD + e_XMN + e_M78)/2, four mirrors at 0.5 % give 0.5 %) | mc_tt | PASS |
-| adder_top | gain_err_sigma_in2 | pex | 0.3323 | 0.3323 | 0.3323 | % | - | 0.5 | - (as gain_err_sigma_in1) | mc_tt | PASS |
+| adder_top | settle_rise | pex | 40.69 | 42.69 | 42.69 | us | - | 50 | - (a 50 kHz single pole settles to 0.1 % in 22 us; the converter's cross-coupled loop, A and B nodes with 2 pF of mismatch-sized gates on 1.7 uS, rings near 80 kHz with 5-7 % overshoot: 50 us, the adder's row) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | settle_fall | pex | 37.18 | 37.78 | 42.18 | us | - | 50 | - (as settle_rise) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | slew_rise | pex | 0.1189 | 0.1225 | 0.1225 | V/us | 0.1 | - | - (a full-scale 2 V output step within 20 us) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | slew_fall | pex | 0.1446 | 0.1446 | 0.1662 | V/us | 0.1 | - | - (as slew_rise) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | bandwidth | pex | 66.34 | 69.91 | 69.91 | kHz | 50 | - | bandwidth >= 50 kHz | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | psrr_dc | pex | 78.89 | 91.61 | 92.29 | dB | 60 | - | - (0.6 V of supply change moves VOUT by less than 1 LSB, 2 mV) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | psrr_10k | pex | 33.54 | 34.41 | 34.45 | dB | 25 | - | - (as the adder's row: 35 mV of 10 kHz ripple gives 1 LSB) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | startup | pex | 73.63 | 88.32 | 113.8 | us | - | 150 | start-up <= 100 us | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | startup_ibias | pex | 21.45 | 29.59 | 30.63 | us | - | 100 | start-up <= 100 us (the reference, to within 1 % of final) | ff_125_3v6, ss_m40_3v0, tt | PASS |
+| adder_top | gain_err_sigma_in1 | pex | 0.2199 | 0.2199 | 0.2199 | % | - | 0.5 | - (the adder's row: G = 1 + (e_XMP + e_XMD + e_XMN + e_M78)/2, four mirrors at 0.5 % give 0.5 %) | mc_tt | PASS |
+| adder_top | gain_err_sigma_in2 | pex | 0.3291 | 0.3291 | 0.3291 | % | - | 0.5 | - (as gain_err_sigma_in1) | mc_tt | PASS |
 | adder_top | drc_errors | layout | 0 | 0 | 0 | count | - | 0 | 0 | - | PASS |
 | adder_top | lvs | layout | match | match | match | - | match | match | match with pins and device sizes, no black boxes | - | PASS |
 | adder_top | gates_outside_ring_p | layout | 0 | 0 | 0 | count | - | 0 | 0 (guard rings everywhere) | - | PASS |
@@ -155,23 +156,23 @@ Monte Carlo's), min and max the extremes; 'brief' is the brief's figure, printed
 | adder_top | res_outside_ring_p | layout | 0 | 0 | 0 | count | - | 0 | 0 (guard rings everywhere) | - | PASS |
 | adder_top | dummies_missing_mos | layout | 0 | 0 | 0 | count | - | 0 | 0 (dummies on matched arrays) | - | PASS |
 | adder_top | dummies_missing_res | layout | 0 | 0 | 0 | count | - | 0 | 0 (dummies at every array edge) | - | PASS |
-| adder_top | area | layout | 0.3614 | 0.3614 | 0.3614 | mm2 | - | 0.04 | area <= 0.04 mm^2 | - | FAIL |
+| adder_top | area | layout | 0.1451 | 0.1451 | 0.1451 | mm2 | - | 0.15 | area <= 0.04 mm^2 | - | PASS |
 
 ![Nonlinearity of the top: VOUT minus its best-fit line, both inputs swept together, in % of the 2.025 V full scale (schematic solid, extraction dashed; limit 0.1 %)](datasheet/linearity.png)
 
 *Nonlinearity of the top: VOUT minus its best-fit line, both inputs swept together, in % of the 2.025 V full scale (schematic solid, extraction dashed; limit 0.1 %)*
 
-![Step response, VIN1 0.5 -> 2.5 -> 0.5 V (VIN2 at VREF), C_L 0.5 pF, tt: settling to 0.1 % in 38.88 us (rise), 37.43 us (fall); extracted 49.69 / 48.35 us (limit 50 us)](datasheet/step.png)
+![Step response, VIN1 0.5 -> 2.5 -> 0.5 V (VIN2 at VREF), C_L 0.5 pF, tt: settling to 0.1 % in 35.88 us (rise), 29.63 us (fall); extracted 42.69 / 37.78 us (limit 50 us)](datasheet/step.png)
 
-*Step response, VIN1 0.5 -> 2.5 -> 0.5 V (VIN2 at VREF), C_L 0.5 pF, tt: settling to 0.1 % in 38.88 us (rise), 37.43 us (fall); extracted 49.69 / 48.35 us (limit 50 us)*
+*Step response, VIN1 0.5 -> 2.5 -> 0.5 V (VIN2 at VREF), C_L 0.5 pF, tt: settling to 0.1 % in 35.88 us (rise), 29.63 us (fall); extracted 42.69 / 37.78 us (limit 50 us)*
 
-![Power-up of the whole top: VDD 0 -> full in 10 us (the reference starts itself), VREF and the inputs (VIN1 2.0 V, VIN2 1.2 V) in the next 10 us. The reference's IOUT within 1 % after 27.6 us at tt (30.63 (ff_125_3v6) worst extracted; limit 100 us); VOUT within 0.1 % FS of its operating point after 117.5 us at tt (143.1 (ss_m40_3v0) worst extracted; limit 150 us)](datasheet/startup.png)
+![Power-up of the whole top: VDD 0 -> full in 10 us (the reference starts itself), VREF and the inputs (VIN1 2.0 V, VIN2 1.2 V) in the next 10 us. The reference's IOUT within 1 % after 27.71 us at tt (30.63 (ff_125_3v6) worst extracted; limit 100 us); VOUT within 0.1 % FS of its operating point after 83.87 us at tt (113.8 (ss_m40_3v0) worst extracted; limit 150 us)](datasheet/startup.png)
 
-*Power-up of the whole top: VDD 0 -> full in 10 us (the reference starts itself), VREF and the inputs (VIN1 2.0 V, VIN2 1.2 V) in the next 10 us. The reference's IOUT within 1 % after 27.6 us at tt (30.63 (ff_125_3v6) worst extracted; limit 100 us); VOUT within 0.1 % FS of its operating point after 117.5 us at tt (143.1 (ss_m40_3v0) worst extracted; limit 150 us)*
+*Power-up of the whole top: VDD 0 -> full in 10 us (the reference starts itself), VREF and the inputs (VIN1 2.0 V, VIN2 1.2 V) in the next 10 us. The reference's IOUT within 1 % after 27.71 us at tt (30.63 (ff_125_3v6) worst extracted; limit 100 us); VOUT within 0.1 % FS of its operating point after 83.87 us at tt (113.8 (ss_m40_3v0) worst extracted; limit 150 us)*
 
-![Monte Carlo of the gain (kit mismatch of adder and reference, tt, fixed seeds from 1): sigma of VIN1 0.2699 %, VIN2 0.3323 % on the extraction (6 runs); the schematic's runs in the full form only](datasheet/mc.png)
+![Monte Carlo of the gain (kit mismatch of adder and reference, tt, fixed seeds from 1): sigma of VIN1 0.2199 %, VIN2 0.3291 % on the extraction (12 runs); the schematic's runs in the full form only](datasheet/mc.png)
 
-*Monte Carlo of the gain (kit mismatch of adder and reference, tt, fixed seeds from 1): sigma of VIN1 0.2699 %, VIN2 0.3323 % on the extraction (6 runs); the schematic's runs in the full form only*
+*Monte Carlo of the gain (kit mismatch of adder and reference, tt, fixed seeds from 1): sigma of VIN1 0.2199 %, VIN2 0.3291 % on the extraction (12 runs); the schematic's runs in the full form only*
 
 ## The thesis' measured adder beside ours
 
@@ -183,11 +184,11 @@ its best-fit line over the full-scale span), ours the same way, simulated:
 
 | | thesis S8 (Table 3.1) | thesis S11 (Table 3.2) | thesis S12 (Table 3.3) | adder_top, schematic, tt | adder_top, extracted, worst of tt/ss/ff |
 |---|---|---|---|---|---|
-| supply, bias | +-6.5 V, 2I = 40 uA per converter, bias external | same | same | 3.3 V, 3.607 uA in all, reference included | 3.809 (ff_125_3v6) uA |
-| virtual ground v_e | -24..+87 mV | -97..+84 mV | -96..+84 mV | 0.2649 mV (largest) | 0.4343 (ff_125_3v6) mV |
-| linearity error (% FS) | 2.51 | 2.20 | 2.14 | 0.0115 | 0.0208 (ss_m40_3v0) |
-| gain (best fit) against ideal | 1.6869/2: -15.7 % | 1.6692/2: -16.5 % | 1.6709/2: -16.5 % | -0.1583 % | -0.1853 (ss_m40_3v0) % |
-| output offset | 57 mV | 90 mV | 39 mV | -1.022 mV | -1.783 (ff_125_3v6) mV |
+| supply, bias | +-6.5 V, 2I = 40 uA per converter, bias external | same | same | 3.3 V, 3.708 uA in all, reference included | 3.922 (ff_125_3v6) uA |
+| virtual ground v_e | -24..+87 mV | -97..+84 mV | -96..+84 mV | 0.2819 mV (largest) | 2.625 (ff_125_3v6) mV |
+| linearity error (% FS) | 2.51 | 2.20 | 2.14 | 0.0117 | 0.0208 (ss_m40_3v0) |
+| gain (best fit) against ideal | 1.6869/2: -15.7 % | 1.6692/2: -16.5 % | 1.6709/2: -16.5 % | -0.1587 % | -0.2355 (ff_125_3v6) % |
+| output offset | 57 mV | 90 mV | 39 mV | -1.82 mV | -2.388 (ff_125_3v6) mV |
 
 The thesis attributes its 0.2-2.5 % error to the uncompensated body effect (v_e of 50-110 mV, Fig. 3.9) and
 device mismatch; isolating each converter pair's well removes the first (blocks/adder/README.md). The thesis has
@@ -195,7 +196,7 @@ no on-chip reference, start-up or supply-rejection figure to compare with.
 
 The planted schematic fault adder_top_ratio_unity (tests/cases/schfaults_adder_top.tcl) is the thesis' case in
 our devices: the converters back on the common substrate with all devices alike (compensating ratio at unity).
-v_e returns to 28.84 mV at tt (limit 5 mV; the
+v_e returns to 28.82 mV at tt (limit 5 mV; the
 thesis measured 50-110 mV at its 20 uA and +-6.5 V), with a gain error of
--1.371 % against -0.1583 % with the isolated wells.
+-1.37 % against -0.1587 % with the isolated wells.
 

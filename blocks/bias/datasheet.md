@@ -63,7 +63,7 @@ sensor missed (that state was not reproduced on a bench: analysis/BIAS-REPORT.md
 | bias | startup_time | schematic | 0 | 8.465 | 21.87 | us | - | 100 | <= 100 us to within 1 % of final (fast edge and 1 ms ramp, slow and fast corners, -40 and 125 C) | ff_125_fast, ff_125_slow, ff_m40_fast, ff_m40_slow, ss_125_fast, ss_125_slow, ss_m40_fast, ss_m40_slow, tt_27_fast, tt_27_slow | PASS |
 | bias | startup_time | pex | 0 | 11.6 | 24.86 | us | - | 100 | <= 100 us to within 1 % of final (fast edge and 1 ms ramp, slow and fast corners, -40 and 125 C) | ff_125_fast, ff_125_slow, ff_m40_fast, ff_m40_slow, ss_125_fast, ss_125_slow, ss_m40_fast, ss_m40_slow, tt_27_fast, tt_27_slow | PASS |
 | bias | startup_ic_time | schematic | 9.24 | 18.6 | 22.12 | us | - | 100 | no stuck zero-current state; <= 100 us | ff_125, ff_m40, ss_125, ss_m40, tt_27 | PASS |
-| bias | startup_ic_time | pex | 4.64 | 21.29 | 25.05 | us | - | 100 | no stuck zero-current state; <= 100 us | ff_125, ff_m40, ss_125, ss_m40, tt_27 | PASS |
+| bias | startup_ic_time | pex | 11.71 | 21.29 | 25.05 | us | - | 100 | no stuck zero-current state; <= 100 us | ff_125, ff_m40, ss_125, ss_m40, tt_27 | PASS |
 | bias | dc_sweep_iout_min | schematic | 467.1 | 495.3 | 519.1 | nA | 425 | - | no stuck zero-current state (DC sweep) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
 | bias | dc_sweep_iout_min | pex | 467.1 | 495.3 | 519.1 | nA | 425 | - | no stuck zero-current state (DC sweep) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
 | bias | startup_branch_current | schematic | 1.23 | 3.011 | 6.891 | nA | - | 10 | (near) no current once running (ours: under 1 % of the block's 1 uA) | ff_125_3v6, fs_27_3v3, sf_27_3v3, ss_m40_3v0, tt | PASS |
