@@ -10,7 +10,7 @@
 # the reference's IOUT and the adder's IBIAS (subcircuit adder_top only: the
 # line "XB VDD VSS IBIAS bias" becomes "XB VDD VSS IBIASB bias" + "VMIB IBIASB
 # IBIAS 0"; in the extraction, where the reference's cells sit in the top, the
-# same at the IOUT pin of its output array bias_pa), so the current the
+# same at the IOUT pin of its cell with that pin, bias_pco), so the current the
 # reference gives the adder is read as i(v.xt.vmib) in every view.
 #
 #   linearity   nonlinearity, gain error of each input, virtual ground, output
@@ -74,6 +74,20 @@ set startup_probe v.xt.vmib
 #      at ss, -40 C; D runs it (51 s), and so do gear trtol 1 itl4 100 chgtol
 #      1e-15, A with reltol 5e-4 and A with abstol 1e-13, all four settling
 #      VOUT in 142.9-143.1 us (measured by hand on the bench's deck)
+#   E  A with rshunt 1e13 (the decks' 1e12 overridden): with the adder of the
+#      wells merge and the redesigned reference, A, B, C, D all stop at ss,
+#      -40 C on the schematic, on the adder's own nodes (xs1/xs2 nbu stacks'
+#      inner node m, as GN rises and the stacks turn on from the bottom, at
+#      51.6 us; C at 40 us on an isolbox diode); so did twelve other settings
+#      (reltol 5e-4, abstol 1e-13, trtol 1 or 3, chgtol 1e-14, maxord 2,
+#      vntol 1e-7, gmin 1e-13, klu, tmax 20n or 0.1u, tstep 0.25u or 1u, trap
+#      xmu 0.2). An ideal current source replaying the reference's own IOUT
+#      waveform stops the same way (28.6 us), a plain 5-18 us ramp to 467 nA
+#      does not: the stall is the adder's, set off by the shape of its bias
+#      current's arrival. E runs it (13 s). Its operating point equals the
+#      decks' (1.3865 V with rshunt 1e12 or 1e13); the transient parks 1.4 mV
+#      above it from 120 us on (a node held only by leakage), inside the
+#      2.0 mV band but not settled to it: a finding for the adder.
 # So each corner tries the setting measured to run it first, the others after
 # it (each stopped after startup_timeout s of wall time); the row's detail
 # names the one used.
@@ -81,8 +95,11 @@ set su_A ".option method=gear trtol=2 itl4=100 chgtol=1e-15"
 set su_B ".option method=gear trtol=2"
 set su_C ".option method=trap trtol=2"
 set su_D ".option method=gear trtol=2 itl4=100 chgtol=1e-16"
+set su_E ".option method=gear trtol=2 itl4=100 chgtol=1e-15 rshunt=1e13"
 proc su_options {corner} {
-    return [expr {$corner eq "ff_125_3v6" ? [list $::su_B $::su_A $::su_C $::su_D] : [list $::su_A $::su_B $::su_C $::su_D]}]
+    if {$corner eq "ff_125_3v6"} { return [list $::su_B $::su_A $::su_C $::su_D $::su_E] }
+    if {$corner eq "ss_m40_3v0" && $::view eq "schematic"} { return [list $::su_E $::su_A $::su_B $::su_C $::su_D] }
+    return [list $::su_A $::su_B $::su_C $::su_D $::su_E]
 }
 proc startup_at {corner args} {
     set ::startup_options [su_options $corner]
@@ -106,30 +123,35 @@ proc top_call {pins} {
 # IBIAS (inside subcircuit adder_top): at the one instance of subcircuit bias
 # (the schematic), or, in the extraction, where the layout places the
 # reference's cells in the top itself (blocks/adder_top/layout.tcl), at the
-# IOUT pin of the one instance of its output array, subcircuit bias_pa.
+# IOUT pin of the one instance, placed in adder_top, of a reference's cell
+# that has that pin (the output cascode's array, subcircuit bias_pco; before
+# the redesign the output array bias_pa).
 proc probed {text file name} {
     set lines {}; set in 0; set hit 0
-    # the pin position of IOUT on the output array's subcircuit line, if any
-    set pa -1
-    if {[regexp -nocase -line {^\.subckt\s+bias_pa\s+(.*)$} $text -> pins]} {
-        set pa [lsearch -exact [string toupper [regexp -all -inline {\S+} $pins]] IOUT]
+    # the reference's cells with a pin IOUT, and that pin's position
+    set iout {}
+    foreach {- c pins} [regexp -all -nocase -line -inline {^\.subckt\s+(bias_\S+)\s+(.*)$} $text] {
+        set k [lsearch -exact [string toupper [regexp -all -inline {\S+} $pins]] IOUT]
+        if {$k >= 0} { dict set iout [string tolower $c] $k }
     }
     foreach l [split $text \n] {
         if {[regexp -nocase {^\.subckt\s+adder_top\s} $l]} { set in 1 }
         if {$in && [regexp -nocase {^\.ends} $l]} { set in 0 }
+        set t [regexp -all -inline {\S+} $l]
+        set c [string tolower [lindex $t end]]
         # (Magic may append ports to the placed cell for nets the parent's
         # shapes couple to: XB VDD VSS IBIAS B/PG B/PC B/VB bias; IOUT stays third)
         if {$in && [regexp -nocase {^(X\S+ \S+ \S+ )(\S+)((?: \S+)* bias)\s*$} $l -> a n b]} {
             set l "$a${n}B$b\nVMIB ${n}B $n 0"; incr hit
-        } elseif {$in && $pa >= 0 && [regexp -nocase {^X\S+\s.*\sbias_pa\s*$} $l]} {
-            set t [regexp -all -inline {\S+} $l]
-            set n [lindex $t [expr {$pa + 1}]]
-            lset t [expr {$pa + 1}] ${n}B
+        } elseif {$in && [regexp -nocase {^X} $l] && [dict exists $iout $c]} {
+            set k [expr {[dict get $iout $c] + 1}]
+            set n [lindex $t $k]
+            lset t $k ${n}B
             set l "[join $t]\nVMIB ${n}B $n 0"; incr hit
         }
         lappend lines $l
     }
-    if {$hit != 1} { die "adder_top bench: the reference's output (one instance of subcircuit bias, or of its output array bias_pa) not found in adder_top of $file" }
+    if {$hit != 1} { die "adder_top bench: the reference's output (one instance of subcircuit bias, or of its cell with pin IOUT: [dict keys $iout]) found $hit times in adder_top of $file, not once" }
     set f [file join $::build benches $::blk $name]
     writefile $f [join $lines \n]
     return $f
