@@ -681,13 +681,17 @@ proc fault_netlist {id spec} {
 }
 
 # One deck in build/benches/BLK/NAME/ as bench::run, stopped after secs seconds
-# (an integration that stalls at a 1e-18 s step runs for ever); no results needed.
+# of CPU time (an integration that stalls at a 1e-18 s step runs for ever); no
+# results needed. CPU time, not wall time: on a loaded machine a wall limit
+# stopped tries that run through on a quiet one (CI on 8 shared cores, load
+# 11-13: three start-up settings of adder_top 'stopped after 300 s'), so which
+# setting a row used depended on the load. Wall time 4 x secs as a backstop.
 proc run_limited {name deck secs} {
     set dir [file join $::build benches $::blk $name]
     file delete -force $dir; file mkdir $dir
     bench::spiceinit $dir
     writefile $dir/deck.spice $deck
-    catch {exec sh -c "cd '$dir' && exec timeout $secs [bench::timer] ngspice -b deck.spice > ngspice.log 2>&1"}
+    catch {exec sh -c "cd '$dir' && ulimit -t $secs && exec timeout [expr {4*$secs}] [bench::timer] ngspice -b deck.spice > ngspice.log 2>&1"}
 }
 
 # --- power-up: VDD (and the IBIAS the bias block would give) ramp 0 -> VDD in 10 us ---
@@ -741,7 +745,7 @@ echo \"points \$&np\" >> results.txt
             bench::run $::blk ${pre}startup_[viewtag]$corner $d
         }
         if {![file exists [file join $::build benches $::blk ${pre}startup_[viewtag]$corner tran.txt]]} {
-            lappend tried "$opt: no waveform (stopped after $::startup_timeout s)"; continue
+            lappend tried "$opt: no waveform (stopped after $::startup_timeout s of CPU)"; continue
         }
         set w [wrdata_read [file join $::build benches $::blk ${pre}startup_[viewtag]$corner tran.txt]]
         set t [dict get $w time]; set v [dict get $w v(vout)]

@@ -89,7 +89,7 @@ set startup_probe v.xt.vmib
 #      above it from 120 us on (a node held only by leakage), inside the
 #      2.0 mV band but not settled to it: a finding for the adder.
 # So each corner tries the setting measured to run it first, the others after
-# it (each stopped after startup_timeout s of wall time); the row's detail
+# it (each stopped after startup_timeout s of CPU time); the row's detail
 # names the one used.
 set su_A ".option method=gear trtol=2 itl4=100 chgtol=1e-15"
 set su_B ".option method=gear trtol=2"
