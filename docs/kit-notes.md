@@ -174,3 +174,25 @@ kit ihp-sg13g2 0.3.0). Each line says what we saw and where the flow handles it.
   PG and PC to substrate 3.0 and 3.5 fF hierarchical, 2.2 and 2.4 fF with the
   cell flattened before extraction). The flow keeps the hierarchical figure
   (pessimistic for nets that follow VDD, optimistic for the others there).
+- *isolbox with its isolation on the well itself* (S = I, the adder's A and
+  B wells since branch wells): the kit's isolbox is dpwdnw (S-I) plus
+  ddnwpsub (I-B). With S = I its dpwdnw has both terminals on one net (no
+  current reaches the circuit, by KCL), but its diodes' series resistance
+  (rs 5e5) makes an inner node, and the well's ddnwpsub now hangs on a
+  high-impedance node instead of VDD. Start-up transients then stop with
+  "timestep too small" on d.*.xdpwdnw.dinner (or on ddnwpsub's douter when
+  dpwdnw is taken out): the top's schematic at ss, -40 C stopped at 4-52 us
+  with sixteen integration settings (gear, trap, maxord 1-2, trtol 1-10,
+  itl4, chgtol, reltol, abstol, klu), measured one by one on a quiet
+  machine; 0.7 pF from A and B to VSS let one setting run it (14.5 s of
+  CPU) but not the others. What runs it: gear, trtol 2, itl4 100, chgtol
+  1e-15 with rshunt 1e13 instead of the benches' 1e12 (blocks/adder_top,
+  setting E). In AC and DC the tied well behaves: no well-to-isolation
+  capacitance on A, B (PSRR at 10 kHz +8 dB on the extraction), and the
+  substrate leakage (about 1 nA per well at 125 C) cancels in O4 - O1.
+- *Time limits of ngspice runs*: a wall-clock `timeout` on a loaded
+  machine stops runs that finish on a quiet one (CI on 8 shared cores at
+  load 11-13 stopped three of adder_top's start-up settings at 300 s); the
+  benches limit CPU time (`ulimit -t`) with 4 x that in wall time as a
+  backstop, so which integration setting a row uses does not depend on the
+  machine's load.
